@@ -1,0 +1,119 @@
+wlcrit: critical word-line pulse with and without the negative bit-line kick
+.include ../spice/bitslice.sp
+.include slice_fixture.inc
+.include ../build/benches/slice_1.inc
+.param lowv=1 wlw=2n assist=1
+.option method=gear reltol=1e-3 chgtol=1e-16
+
+VDD vdd 0 {vdd}
+
+* write in the macro's order: precharge off and driver on, word line, kick with it
+VACT act_in 0 PWL(0 0 1n 0 1.1n {vdd} {2.5n+wlw} {vdd} {2.6n+wlw} 0)
+XBPRE preb act_in vdd 0 sg13g2_buf_4
+XBWEN wen act_in vdd 0 sg13g2_buf_2
+VWLEN wlen_in 0 PWL(0 0 1.5n 0 1.6n {vdd} {1.6n+wlw} {vdd} {1.7n+wlw} 0)
+XBWLEN wlen wlen_in vdd 0 sg13g2_buf_2
+
+* kick from the same edge as the word line, held 0.6 ns past its fall, none when assist = 0
+VNBLF nblf_in 0 PWL(0 0 1.5n 0 1.6n {assist*vdd} {2.2n+wlw} {assist*vdd} {2.3n+wlw} 0)
+XBNBLF nblf nblf_in vdd 0 sg13g2_buf_2
+
+* static inputs
+VD d_in 0 0
+XBD d d_in vdd 0 sg13g2_buf_1
+VLV lowv_in 0 {lowv*vdd}
+XBLV lowv lowv_in vdd 0 sg13g2_buf_1
+VA a_in 0 0
+XBA a a_in vdd 0 sg13g2_buf_1
+VSAE sae_in 0 0
+XBSAE sae sae_in vdd 0 sg13g2_buf_1
+
+.tran 10p 9.5n
+.control
+* state lives in the const plot, since each run makes a new current plot
+let on_ns = 0
+let off_ns = 0
+let level_mv = 0
+let line_mv = 0
+let half = 0
+let result = 0
+let low = 0
+let high = 0
+let width = 0
+let flips = 0
+let tries = 0
+let stop = 0
+let look = 0
+let q_value = 0
+let t_value = 0
+
+* trial at the 5 ns cap, then a bracket around its crossing time, then bisection to 10 ps
+foreach kick 1 0
+  alterparam assist = $kick
+  alterparam wlw = 5n
+  reset
+  tran 10p 9.5n
+  let const.half = v(vdd)[0]/2
+  meas tran q_cap find v(xs.xcol.xpair.xcell0.q) at=9.4n
+  let const.q_value = q_cap
+  let const.result = 5
+  if q_cap lt const.half
+    meas tran t_rise when v(wl0)=$&const.half rise=1
+    meas tran t_cross when v(xs.xcol.xpair.xcell0.q)=v(xs.xcol.xpair.xcell0.qb) cross=1
+    let const.t_value = t_cross - t_rise
+  end
+  destroy all
+  if q_value lt half
+    let low = t_value - 3e-10
+    if low lt 1e-11
+      let low = 1e-11
+    end
+    let high = t_value + 3e-10
+    let width = high
+    let flips = 0
+    let tries = 0
+    while tries lt 20
+      let tries = tries + 1
+      alterparam wlw = $&width
+      reset
+      let stop = width + 4.3e-9
+      let look = stop - 1e-10
+      tran 10p $&stop
+      meas tran q_try find v(xs.xcol.xpair.xcell0.q) at=$&const.look
+      let const.q_value = q_try
+      if q_try lt const.half
+        meas tran wl_width trig v(wl0) val=$&const.half rise=1 targ v(wl0) val=$&const.half fall=1
+        meas tran line_fall find v(xs.xcol.bl) when v(wl0)=$&const.half fall=1
+        let const.result = wl_width*1e9
+        let const.line_mv = line_fall*1000
+      end
+      destroy all
+      if q_value lt half
+        let high = width
+        let flips = 1
+      else
+        if flips = 0
+          let high = 5e-9
+        end
+        let low = width
+      end
+      if high - low lt 1e-11
+        break
+      end
+      if flips = 0
+        let width = high
+      else
+        let width = (low + high)/2
+      end
+    end
+  end
+  if $kick = 1
+    let on_ns = result
+    let level_mv = line_mv
+  else
+    let off_ns = result
+  end
+end
+print on_ns off_ns level_mv
+.endc
+.end

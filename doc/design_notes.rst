@@ -1,0 +1,63 @@
+Design notes
+============
+
+Each entry records a design failure met while building the first cut: what failed, its
+cause and the fix. Figures name the run that made them; all are schematic.
+
+Write enable never rose
+-----------------------
+
+*Failed.* In the first ``nbl`` run at tt, 0.90 V, the bit line stayed at VDD and the cell
+was not written. *Cause.* The NOR that forms WEN in ``timing`` had the gate and source of
+its second series pMOS exchanged. *Fix.* The device was rewired; the same run then wrote
+the cell.
+
+Kick fired half a nanosecond before the word line
+-------------------------------------------------
+
+*Failed.* At tt, 0.90 V, NBLF rose 0.5 ns before WL, because WL passes four more gates
+(predecoder NAND3 and inverter, row NAND2 and driver) than NBLF. The kick was then spent
+before the cell opened. *Cause.* Both signals came from the same chain tap. *Fix.* NBLF now
+starts from a replica of the decoder path that drives a dummy word line of 20 fF, so it
+tracks the decoder over corners.
+
+Strong pull-up drained the kick and broke writes at 1.32 V
+----------------------------------------------------------
+
+*Failed.* With a 0.35 um pull-up, sized so that the unassisted write is marginal at
+sf_cold, 0.90 V, the ``nbl`` bench failed to write at 1.32 V at ff_hot, fs_hot, sf_cold
+and ss_cold. The line rose to +0.12 to +0.23 V by the time the word line fell. A 0.22 um
+pull-up failed the same way at ff_hot and sf_cold. *Cause.* While the kick is held, NEG
+floats. The cell's current through its access device charges the whole floating node, and a
+strong pull-up keeps that current flowing until the line is above VSS, where the write is
+lost. *Fix.* The pull-up is 0.15 um, the kit's minimum, and every ``nbl`` run writes. The
+unassisted write is then fast, so the goal that the assist halve WL_crit is likely to stay
+open. A re-clamp of NEG partway through the word-line pulse, or a larger ballast, would let
+a stronger pull-up back in.
+
+Chain too slow to clear for a 6 ns cycle
+----------------------------------------
+
+*Failed.* At tt, 1.2 V, DONE stayed high for 2.5 ns after the access ended, because the
+falling edge of ACT crossed the same long-channel devices as the rising edge. The next
+access was close to being held in reset. *Cause.* Symmetric long-channel inverters. *Fix.*
+Each unit is skewed, with only the devices that carry the access edge long. The chain now
+clears in a few hundred picoseconds.
+
+Depth spread over corners
+-------------------------
+
+*Failed.* With C1 and C2 centred at tt, ``nbl_depth_std`` spread from 8.4 to 14.9 % of VDD
+across the corners and ``nbl_depth_low`` from 11.9 to 18.7 %. *Cause.* The written cell
+drains the node while the plate is still moving, most at ff_hot, and the MIM corner moves
+C1 against the junction capacitance that does not follow it. *Fix.* The plate driver is
+four times stronger, which made the kick sharper, and C1 and C2 were re-centred. The
+standard range still spans about six points against a six-point window.
+
+Bench control scripts
+---------------------
+
+*Failed.* The first ``wlcrit`` and ``halfsel`` runs printed nothing. *Cause.* In ngspice's
+control language, ``<`` and ``>`` redirect output, and vectors made with ``let`` belong to
+the plot of the last run. *Fix.* Comparisons use ``lt`` and ``gt``, and the search keeps its
+state in the ``const`` plot.

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each
+finding below came with a failing case worked by hand, and the plan was changed to fix it.
+The second table holds the cases that a later reading of the plan raised. The last column
+names the run or test that covers each case today; "open" means no run covers it yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - NBLF fired once the line was below 10 % of VDD, and the charge left on the line ate
+       most of the kick (about 8 % depth at sf_cold, 0.90 V, and 3 % at 1.08 V).
+     - serious
+     - WEN rises with precharge off, well before the word line, and NBLF fires from a replica
+       of the decoder path, so it rises with the word line.
+     - ``nbl`` prints the line level when NBLF fires; rows nbl_depth_std and nbl_depth_low
+       at every corner
+   * - 2
+     - A weak pull-up makes the unassisted write fast, so the assist cannot halve WL_crit.
+     - serious
+     - Bitcell rule I_PG/I_PU at most 1.8 at sf_cold, 0.90 V, printed by the sizing script.
+       The strong pull-up that the rule favours drained the kick and broke writes at 1.32 V
+       (see the design notes), so the cell keeps a minimum pull-up and the ratio goal is open.
+     - ``sizing/bitcell.py``; rows wl_crit, wl_crit_off and the goal wl_crit_ratio
+   * - 3
+     - The kick is a fixed charge that the written cell's pull-up drains; fired early and held
+       long, the line ends above VSS and the write fails.
+     - serious
+     - NBLF fires with the word line, never before. A ballast capacitor on NEG stores charge.
+     - ``wlcrit`` writes in the macro's order and prints the line level when the word line
+       falls; row wl_crit
+   * - 4
+     - C1 and C2 were sized from a 20 fF line; C2 came out under the kit's smallest MIM and the
+       low range read 21 to 25 %.
+     - serious
+     - C1, C2 and the ballast are sized from the whole floating node. C2 is 2.9 um\ :sup:`2`
+       (about 4.3 fF), above the smallest MIM.
+     - rows nbl_depth_std and nbl_depth_low on the schematic; the extracted column is open
+   * - 5
+     - The pattern runs did not fit the CI time.
+     - serious
+     - Gear integration with chgtol=1e-16 and no step cap, ``uic`` with ``.ic`` presets, and
+       four macro cycles timed at ss_cold, 0.90 V before the first whole CI run.
+     - the cost run in the design notes; the pattern rows stay open while a run exceeds its
+       bound
+   * - 6
+     - A model without the control, decoder and SAE-to-Q delays misses 15 % at most corners.
+     - serious
+     - The model takes CLK to WL, CLK to SAE and SAE to Q from block benches.
+     - open (the model is not built yet)
+   * - 7
+     - The chain fired on every CLK edge while CE was registered on that edge.
+     - moderate
+     - A kit clock gate (sg13g2_lgcp_1) samples CE while CLK is low and gives GCLK.
+     - ``function`` has CE = 0 cycles after a write and after a read; row function_tt
+   * - 8
+     - The energy budget left out the control flip-flops and a capacitor-loaded chain.
+     - moderate
+     - The chain sets its delay with long channels; the energy bench meters each block group.
+     - ``energy`` prints each block group's share; row energy
+   * - 9
+     - ``wlcrit`` and ``nbl`` on one column loaded the word-line driver with two gates and left
+       the second mux leg off NEG.
+     - moderate
+     - Both benches run on ``bitslice`` with the real word-line driver and 14 cells of row load.
+     - rows wl_crit, nbl_depth_std and nbl_depth_low
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A reset during a write clears the address register while the word line is high; the
+       decoder moves the open row to row 0, whose cells take the written word.
+     - serious
+     - The access runs from its own flop (ACT), set by GCLK and cleared by the chain's DONE. The
+       registers' reset is held off while the access is busy (BUSY is the precharge-off
+       signal), and the clock gate's enable is CE and RST_N.
+     - ``function`` asserts RST_N 1.5 ns into a write of word 30, while its word line is high, and reads words 0, 2 and 31
+       afterwards; row function_tt
+   * - 2
+     - The checkerboard cannot see a decoder that ignores an upper address bit, because aliased
+       words expect the same data.
+     - serious
+     - ``function`` writes a distinct byte to address 0, to every walking-one address and to
+       31, and reads them all back, so any stuck or shorted address bit aliases
+       two words with different data.
+     - row function_tt
+   * - 3
+     - No row checks the bit-line split at SAE against the sense-amplifier offset.
+     - serious
+     - Not built yet. ``pattern`` is to count a read whose split at the sense amplifier is
+       under 100 mV as an error, and the model is to return wrong data below that split.
+     - open
+   * - 4
+     - A short CLK high time cuts a self-timed access when the registers are latches or the
+       pulses are formed from GCLK.
+     - serious
+     - Registers are flip-flops and every pulse comes from the chain driven by ACT, so the
+       access does not depend on the CLK high time. The minimum CLK high time is 1.0 ns.
+     - ``pattern`` runs with a 1.0 ns CLK high time

@@ -1,0 +1,62 @@
+// Mausel control logic
+
+module mausel_ctrl (
+    input  logic       CLK,
+    input  logic       CE,
+    input  logic       WE,
+    input  logic [4:0] A,
+    input  logic [7:0] D,
+    input  logic       LOWV,
+    input  logic       RST_N,
+    input  logic       DONE,
+    input  logic       BUSY,
+    output logic       ACT,
+    output logic       WE_Q,
+    output logic [4:0] A_Q,
+    output logic [7:0] D_Q,
+    output logic       LOWV_Q
+);
+
+    logic gate;
+    logic gclk;
+    logic act_clear;
+    logic reg_reset;
+
+    // Gate the clock
+    // The kit cell latches GATE while CLK is low, so an edge with CE or RST_N low gives no GCLK.
+    assign gate = CE & RST_N;
+
+    sg13g2_lgcp_1 clock_gate (
+        .GCLK(gclk),
+        .CLK (CLK),
+        .GATE(gate)
+    );
+
+    // Hold reset off during an access
+    // A reset that arrives while BUSY is high waits for the end of the access, so the open word
+    // line never moves to another row.
+    assign reg_reset = ~RST_N & ~BUSY;
+    assign act_clear = DONE | reg_reset;
+
+    // Start the access
+    always_ff @(posedge gclk or posedge act_clear) begin
+        if (act_clear) ACT <= 1'b0;
+        else ACT <= 1'b1;
+    end
+
+    // Register the inputs
+    always_ff @(posedge gclk or posedge reg_reset) begin
+        if (reg_reset) begin
+            WE_Q   <= 1'b0;
+            A_Q    <= '0;
+            D_Q    <= '0;
+            LOWV_Q <= 1'b0;
+        end else begin
+            WE_Q   <= WE;
+            A_Q    <= A;
+            D_Q    <= D;
+            LOWV_Q <= LOWV;
+        end
+    end
+
+endmodule

@@ -1,0 +1,114 @@
+* Self-timed access chain
+.subckt timing ACT WE PREB WLEN SAE WEN NBLF DONE VDD VSS
+
+* delay units of two skewed inverters, about 0.5 ns each at ss 0.9 V
+* Only the devices that carry the rising access edge are long, so the chain clears in a
+* few hundred picoseconds after DONE and the next access can start.
+XU1P m1 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ short, carries the clearing edge
+XU1N m1 ACT VSS VSS sg13_lv_nmos w=0.15u l=0.5u $ long channel sets the delay, not a capacitor
+XU1Q t1 m1 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XU1M t1 m1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU2P m2 t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XU2N m2 t1 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XU2Q t2 m2 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XU2M t2 m2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU3P m3 t2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XU3N m3 t2 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XU3Q t3 m3 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XU3M t3 m3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU4P m4 t3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XU4N m4 t3 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XU4Q t4 m4 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XU4M t4 m4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU5P m5 t4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XU5N m5 t4 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XU5Q t5 m5 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XU5M t5 m5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU6P m6 t5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XU6N m6 t5 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XU6Q t6 m6 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XU6M t6 m6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU7P m7 t6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XU7N m7 t6 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XU7Q t7 m7 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XU7M t7 m7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* write select, inverse for the gates below
+XWBP web WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWBN web WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* precharge off for the whole access, also the busy flag for the registers
+XPR1P preb1 ACT VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ fanout of four into the output stage
+XPR1N preb1 ACT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPR2P PREB preb1 VDD VDD sg13_lv_pmos w=3u l=0.13u $ 16 precharge blocks and the decoder, about 60 fF
+XPR2N PREB preb1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+
+* driver enable three light stages behind ACT, so that WE has settled
+XPR3P acta preb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPR3N acta preb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPR4P prebn acta VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPR4N prebn acta VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XWE1 wen1 prebn VDD VDD sg13_lv_pmos w=1u l=0.13u $ NOR(prebn, web), series pair
+XWE2 wen0 web wen1 VDD sg13_lv_pmos w=1u l=0.13u
+XWE3 wen0 prebn VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XWE4 wen0 web VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XWE5 wen0b wen0 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XWE6 wen0b wen0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XWE7 WEN wen0b VDD VDD sg13_lv_pmos w=2u l=0.13u $ 8 write drivers and the write mux decode
+XWE8 WEN wen0b VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* word line from t1 to t5 for a write, t1 to t4 for a read
+XRX1 rdx web VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ rdx = NAND(web, t4)
+XRX2 rdx t4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRX3 rdx web rdx1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XRX4 rdx1 t4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XWL1 wlenb t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t1, m6, rdx)
+XWL2 wlenb m6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWL3 wlenb rdx VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWL4 wlenb t1 wl1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XWL5 wl1 m6 wl2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XWL6 wl2 rdx VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XWL7 WLEN wlenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ four predecoder gates
+XWL8 WLEN wlenb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* sense enable from t3 on a read
+XSA1 sa1 m4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR(m4, WE), series pair
+XSA2 sae0 WE sa1 VDD sg13_lv_pmos w=0.6u l=0.13u
+XSA3 sae0 m4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XSA4 sae0 WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XSA5 sae0b sae0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XSA6 sae0b sae0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XSA7 SAE sae0b VDD VDD sg13_lv_pmos w=2u l=0.13u $ 8 sense amplifier tails
+XSA8 SAE sae0b VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* replica of the decoder path and a dummy word line
+* The kick must start with the word line, so t1 passes through four stages sized as the
+* predecoder, row gate and driver, and the last one drives a word line's worth of wire.
+XRP1P r1 t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRP1N r1 t1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRP2P r2 r1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
+XRP2N r2 r1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XRP3P r3 r2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XRP3N r3 r2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XRP4P t1r r3 VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as a word-line driver
+XRP4N t1r r3 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XRPW t1r VSS cparasitic c=20f $ 16 cells of access gates and the word-line wire
+XRPL1 r1 VSS cparasitic c=4f $ four row gates
+XRPL2 r2 VSS cparasitic c=2f
+
+* kick from the replica word line to t6 on a write, so the clamp closes after the word line falls
+XNB1 nblfb t1r VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t1r, m7, WE)
+XNB2 nblfb m7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNB3 nblfb WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNB4 nblfb t1r nb1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNB5 nb1 m7 nb2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNB6 nb2 WE VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XNB7 NBLF nblfb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ 8 clamp-gate inverters
+XNB8 NBLF nblfb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* end of access
+XDN1 doneb t7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XDN2 doneb t7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XDN3 DONE doneb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XDN4 DONE doneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends timing

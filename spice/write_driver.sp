@@ -1,0 +1,43 @@
+* Write driver with negative bit-line kick
+.subckt write_driver WBL WBLB D WEN NBLF LOWV VDD VSS
+
+* data and enable
+XDBP db D VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ local inverse of D, light load
+XDBN db D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XWBP wenb WEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives both NOR gates
+XWBN wenb WEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* pull-down gates, NOR(wenb, D) selects WBL and NOR(wenb, db) selects WBLB
+XGLP1 gl1 wenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ series pair, twice the single width
+XGLP2 gl D gl1 VDD sg13_lv_pmos w=1.2u l=0.13u
+XGLN1 gl wenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XGLN2 gl D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XGRP1 gr1 wenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ same as the WBL side
+XGRP2 gr db gr1 VDD sg13_lv_pmos w=1.2u l=0.13u
+XGRN1 gr wenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XGRN2 gr db VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* pull-downs to the floating node
+XPDL WBL gl neg VSS sg13_lv_nmos w=2u l=0.13u $ about 0.6 kOhm at ss 0.9 V, keeps the path to VSS under 1.8 kOhm
+XPDR WBLB gr neg VSS sg13_lv_nmos w=2u l=0.13u $ same as XPDL
+
+* clamp, opens one stage before the plate falls
+XCKP clamp NBLF VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the clamp and the fire inverter
+XCKN clamp NBLF VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XCLAMP neg clamp VSS VSS sg13_lv_nmos w=3u l=0.13u $ holds neg at VSS while the line discharges
+XFWP fire clamp VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ one stage of delay after the clamp, sized for a sharp plate edge
+XFWN fire clamp VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+
+* plate drivers, C2 joins only in the low range
+XP1P plate1 fire VDD VDD sg13_lv_pmos w=2u l=0.13u $ fast plate edge, the cell drains the kick while the plate moves
+XP1N plate1 fire VSS VSS sg13_lv_nmos w=2u l=0.13u
+XP2P1 plate2 fire VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NAND(fire, LOWV) holds plate2 at VDD in the standard range
+XP2P2 plate2 LOWV VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XP2N1 plate2 fire p2mid VSS sg13_lv_nmos w=2u l=0.13u $ series pair, twice the single width
+XP2N2 p2mid LOWV VSS VSS sg13_lv_nmos w=2u l=0.13u
+
+* coupling and ballast capacitors
+XC1 neg plate1 cap_cmim w=2.66u l=2.66u $ 11 % of the floating node, standard range kick
+XC2 neg plate2 cap_cmim w=1.7u l=1.7u $ extra 5 %, above the smallest MIM
+XCB neg VSS cap_cmim w=5u l=5u $ ballast, lets C2 exceed the smallest MIM and stores charge for the pull-up drain
+.ends write_driver
