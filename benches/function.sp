@@ -1,4 +1,4 @@
-function: walking addresses, CE = 0 cycles and a reset during a write, typical
+function: walking addresses, CE = 0 cycles, a reset during a write, short CLK high time
 .include ../spice/mausel.sp
 .include ../spice/bitslice.sp
 .include ../build/rtl/mausel_ctrl.sp
@@ -9,37 +9,37 @@ function: walking addresses, CE = 0 cycles and a reset during a write, typical
 VDD vdd 0 {vdd}
 
 * pins through kit buffers, 100 ps edges
-VCLK clk_in 0 PWL(0n 0 2n 0 2.1n {vdd} 5n {vdd} 5.1n 0 8n 0 8.1n {vdd} 11n {vdd} 11.1n 0 14n 0 14.1n {vdd} 17n {vdd} 17.1n 0 20n 0 20.1n {vdd} 23n {vdd} 23.1n 0 26n 0 26.1n {vdd} 29n {vdd} 29.1n 0 32n 0 32.1n {vdd} 35n {vdd} 35.1n 0 38n 0 38.1n {vdd} 41n {vdd} 41.1n 0 44n 0 44.1n {vdd} 47n {vdd} 47.1n 0 50n 0 50.1n {vdd} 53n {vdd} 53.1n 0 56n 0 56.1n {vdd} 59n {vdd} 59.1n 0 62n 0 62.1n {vdd} 65n {vdd} 65.1n 0 68n 0 68.1n {vdd} 71n {vdd} 71.1n 0 74n 0 74.1n {vdd} 77n {vdd} 77.1n 0 80n 0 80.1n {vdd} 83n {vdd} 83.1n 0 86n 0 86.1n {vdd} 89n {vdd} 89.1n 0 92n 0 92.1n {vdd} 95n {vdd} 95.1n 0 98n 0 98.1n {vdd} 101n {vdd} 101.1n 0 104n 0 104.1n {vdd} 107n {vdd} 107.1n 0 110n 0 110.1n {vdd} 113n {vdd} 113.1n 0 116n 0 116.1n {vdd} 119n {vdd} 119.1n 0 122n 0 122.1n {vdd} 125n {vdd} 125.1n 0 128n 0 128.1n {vdd} 131n {vdd} 131.1n 0)
+VCLK clk_in 0 PWL(0n 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0 8n 0 8.1n {vdd} 9n {vdd} 9.1n 0 14n 0 14.1n {vdd} 15n {vdd} 15.1n 0 20n 0 20.1n {vdd} 21n {vdd} 21.1n 0 26n 0 26.1n {vdd} 27n {vdd} 27.1n 0 32n 0 32.1n {vdd} 33n {vdd} 33.1n 0 38n 0 38.1n {vdd} 39n {vdd} 39.1n 0 44n 0 44.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 51n {vdd} 51.1n 0 56n 0 56.1n {vdd} 57n {vdd} 57.1n 0 62n 0 62.1n {vdd} 63n {vdd} 63.1n 0 68n 0 68.1n {vdd} 69n {vdd} 69.1n 0 74n 0 74.1n {vdd} 75n {vdd} 75.1n 0 80n 0 80.1n {vdd} 81n {vdd} 81.1n 0 86n 0 86.1n {vdd} 87n {vdd} 87.1n 0 92n 0 92.1n {vdd} 93n {vdd} 93.1n 0 98n 0 98.1n {vdd} 99n {vdd} 99.1n 0 104n 0 104.1n {vdd} 105n {vdd} 105.1n 0 110n 0 110.1n {vdd} 111n {vdd} 111.1n 0 116n 0 116.1n {vdd} 117n {vdd} 117.1n 0 122n 0 122.1n {vdd} 123n {vdd} 123.1n 0 128n 0 128.1n {vdd} 129n {vdd} 129.1n 0)
 XBCLK CLK clk_in vdd 0 sg13g2_buf_1
-VCE ce_in 0 PWL(0n 0 5n 0 5.1n {vdd} 47n {vdd} 47.1n 0 53n 0 53.1n {vdd} 95n {vdd} 95.1n 0 101n 0 101.1n {vdd} 107n {vdd} 107.1n 0 113n 0 113.1n {vdd})
+VCE ce_in 0 PWL(0n 0 3n 0 3.1n {vdd} 45n {vdd} 45.1n 0 51n 0 51.1n {vdd} 93n {vdd} 93.1n 0 99n 0 99.1n {vdd} 105n {vdd} 105.1n 0 111n 0 111.1n {vdd})
 XBCE CE ce_in vdd 0 sg13g2_buf_1
-VWE we_in 0 PWL(0n 0 5n 0 5.1n {vdd} 53n {vdd} 53.1n 0 95n 0 95.1n {vdd} 107n {vdd} 107.1n 0)
+VWE we_in 0 PWL(0n 0 3n 0 3.1n {vdd} 51n {vdd} 51.1n 0 93n 0 93.1n {vdd} 105n {vdd} 105.1n 0)
 XBWE WE we_in vdd 0 sg13g2_buf_1
-VA0 a0_in 0 PWL(0n 0 11n 0 11.1n {vdd} 17n {vdd} 17.1n 0 41n 0 41.1n {vdd} 47n {vdd} 47.1n 0 59n 0 59.1n {vdd} 65n {vdd} 65.1n 0 89n 0 89.1n {vdd} 95n {vdd} 95.1n 0 125n 0 125.1n {vdd})
+VA0 a0_in 0 PWL(0n 0 9n 0 9.1n {vdd} 15n {vdd} 15.1n 0 39n 0 39.1n {vdd} 45n {vdd} 45.1n 0 57n 0 57.1n {vdd} 63n {vdd} 63.1n 0 87n 0 87.1n {vdd} 93n {vdd} 93.1n 0 123n 0 123.1n {vdd})
 XBA0 A0 a0_in vdd 0 sg13g2_buf_1
-VA1 a1_in 0 PWL(0n 0 17n 0 17.1n {vdd} 23n {vdd} 23.1n 0 41n 0 41.1n {vdd} 47n {vdd} 47.1n 0 65n 0 65.1n {vdd} 71n {vdd} 71.1n 0 89n 0 89.1n {vdd} 107n {vdd} 107.1n 0 119n 0 119.1n {vdd})
+VA1 a1_in 0 PWL(0n 0 15n 0 15.1n {vdd} 21n {vdd} 21.1n 0 39n 0 39.1n {vdd} 45n {vdd} 45.1n 0 63n 0 63.1n {vdd} 69n {vdd} 69.1n 0 87n 0 87.1n {vdd} 105n {vdd} 105.1n 0 117n 0 117.1n {vdd})
 XBA1 A1 a1_in vdd 0 sg13g2_buf_1
-VA2 a2_in 0 PWL(0n 0 23n 0 23.1n {vdd} 29n {vdd} 29.1n 0 41n 0 41.1n {vdd} 47n {vdd} 47.1n 0 71n 0 71.1n {vdd} 77n {vdd} 77.1n 0 89n 0 89.1n {vdd} 95n {vdd} 95.1n 0 101n 0 101.1n {vdd} 107n {vdd} 107.1n 0 125n 0 125.1n {vdd})
+VA2 a2_in 0 PWL(0n 0 21n 0 21.1n {vdd} 27n {vdd} 27.1n 0 39n 0 39.1n {vdd} 45n {vdd} 45.1n 0 69n 0 69.1n {vdd} 75n {vdd} 75.1n 0 87n 0 87.1n {vdd} 93n {vdd} 93.1n 0 99n 0 99.1n {vdd} 105n {vdd} 105.1n 0 123n 0 123.1n {vdd})
 XBA2 A2 a2_in vdd 0 sg13g2_buf_1
-VA3 a3_in 0 PWL(0n 0 29n 0 29.1n {vdd} 35n {vdd} 35.1n 0 41n 0 41.1n {vdd} 47n {vdd} 47.1n 0 77n 0 77.1n {vdd} 83n {vdd} 83.1n 0 89n 0 89.1n {vdd} 95n {vdd} 95.1n 0 101n 0 101.1n {vdd} 107n {vdd} 107.1n 0 125n 0 125.1n {vdd})
+VA3 a3_in 0 PWL(0n 0 27n 0 27.1n {vdd} 33n {vdd} 33.1n 0 39n 0 39.1n {vdd} 45n {vdd} 45.1n 0 75n 0 75.1n {vdd} 81n {vdd} 81.1n 0 87n 0 87.1n {vdd} 93n {vdd} 93.1n 0 99n 0 99.1n {vdd} 105n {vdd} 105.1n 0 123n 0 123.1n {vdd})
 XBA3 A3 a3_in vdd 0 sg13g2_buf_1
-VA4 a4_in 0 PWL(0n 0 35n 0 35.1n {vdd} 47n {vdd} 47.1n 0 83n 0 83.1n {vdd} 95n {vdd} 95.1n 0 101n 0 101.1n {vdd} 107n {vdd} 107.1n 0 125n 0 125.1n {vdd})
+VA4 a4_in 0 PWL(0n 0 33n 0 33.1n {vdd} 45n {vdd} 45.1n 0 81n 0 81.1n {vdd} 93n {vdd} 93.1n 0 99n 0 99.1n {vdd} 105n {vdd} 105.1n 0 123n 0 123.1n {vdd})
 XBA4 A4 a4_in vdd 0 sg13g2_buf_1
-VD0 d0_in 0 PWL(0n 0 11n 0 11.1n {vdd} 17n {vdd} 17.1n 0 41n 0 41.1n {vdd} 53n {vdd} 53.1n 0 95n 0 95.1n {vdd} 101n {vdd} 101.1n 0)
+VD0 d0_in 0 PWL(0n 0 9n 0 9.1n {vdd} 15n {vdd} 15.1n 0 39n 0 39.1n {vdd} 51n {vdd} 51.1n 0 93n 0 93.1n {vdd} 99n {vdd} 99.1n 0)
 XBD0 D0 d0_in vdd 0 sg13g2_buf_1
-VD1 d1_in 0 PWL(0n 0 5n 0 5.1n {vdd} 17n {vdd} 17.1n 0 23n 0 23.1n {vdd} 41n {vdd} 41.1n 0 95n 0 95.1n {vdd} 107n {vdd} 107.1n 0)
+VD1 d1_in 0 PWL(0n 0 3n 0 3.1n {vdd} 15n {vdd} 15.1n 0 21n 0 21.1n {vdd} 39n {vdd} 39.1n 0 93n 0 93.1n {vdd} 105n {vdd} 105.1n 0)
 XBD1 D1 d1_in vdd 0 sg13g2_buf_1
-VD2 d2_in 0 PWL(0n 0 11n 0 11.1n {vdd} 29n {vdd} 29.1n 0 41n 0 41.1n {vdd} 53n {vdd} 53.1n 0 101n 0 101.1n {vdd} 107n {vdd} 107.1n 0)
+VD2 d2_in 0 PWL(0n 0 9n 0 9.1n {vdd} 27n {vdd} 27.1n 0 39n 0 39.1n {vdd} 51n {vdd} 51.1n 0 99n 0 99.1n {vdd} 105n {vdd} 105.1n 0)
 XBD2 D2 d2_in vdd 0 sg13g2_buf_1
-VD3 d3_in 0 PWL(0n 0 5n 0 5.1n {vdd} 17n {vdd} 17.1n 0 23n 0 23.1n {vdd} 29n {vdd} 29.1n 0 35n 0 35.1n {vdd} 41n {vdd} 41.1n 0 95n 0 95.1n {vdd} 101n {vdd} 101.1n 0)
+VD3 d3_in 0 PWL(0n 0 3n 0 3.1n {vdd} 15n {vdd} 15.1n 0 21n 0 21.1n {vdd} 27n {vdd} 27.1n 0 33n 0 33.1n {vdd} 39n {vdd} 39.1n 0 93n 0 93.1n {vdd} 99n {vdd} 99.1n 0)
 XBD3 D3 d3_in vdd 0 sg13g2_buf_1
-VD4 d4_in 0 PWL(0n 0 5n 0 5.1n {vdd} 17n {vdd} 17.1n 0 41n 0 41.1n {vdd} 47n {vdd} 47.1n 0 95n 0 95.1n {vdd} 107n {vdd} 107.1n 0)
+VD4 d4_in 0 PWL(0n 0 3n 0 3.1n {vdd} 15n {vdd} 15.1n 0 39n 0 39.1n {vdd} 45n {vdd} 45.1n 0 93n 0 93.1n {vdd} 105n {vdd} 105.1n 0)
 XBD4 D4 d4_in vdd 0 sg13g2_buf_1
-VD5 d5_in 0 PWL(0n 0 11n 0 11.1n {vdd} 29n {vdd} 29.1n 0 35n 0 35.1n {vdd} 41n {vdd} 41.1n 0 47n 0 47.1n {vdd} 53n {vdd} 53.1n 0)
+VD5 d5_in 0 PWL(0n 0 9n 0 9.1n {vdd} 27n {vdd} 27.1n 0 33n 0 33.1n {vdd} 39n {vdd} 39.1n 0 45n 0 45.1n {vdd} 51n {vdd} 51.1n 0)
 XBD5 D5 d5_in vdd 0 sg13g2_buf_1
-VD6 d6_in 0 PWL(0n 0 5n 0 5.1n {vdd} 17n {vdd} 17.1n 0 23n 0 23.1n {vdd} 29n {vdd} 29.1n 0 41n 0 41.1n {vdd} 47n {vdd} 47.1n 0 95n 0 95.1n {vdd} 101n {vdd} 101.1n 0)
+VD6 d6_in 0 PWL(0n 0 3n 0 3.1n {vdd} 15n {vdd} 15.1n 0 21n 0 21.1n {vdd} 27n {vdd} 27.1n 0 39n 0 39.1n {vdd} 45n {vdd} 45.1n 0 93n 0 93.1n {vdd} 99n {vdd} 99.1n 0)
 XBD6 D6 d6_in vdd 0 sg13g2_buf_1
-VD7 d7_in 0 PWL(0n 0 17n 0 17.1n {vdd} 53n {vdd} 53.1n 0 101n 0 101.1n {vdd} 107n {vdd} 107.1n 0)
+VD7 d7_in 0 PWL(0n 0 15n 0 15.1n {vdd} 51n {vdd} 51.1n 0 99n 0 99.1n {vdd} 105n {vdd} 105.1n 0)
 XBD7 D7 d7_in vdd 0 sg13g2_buf_1
 VLOWV lowv_in 0 PWL(0n {LOWV*vdd})
 XBLOWV LOWV lowv_in vdd 0 sg13g2_buf_1

@@ -52,7 +52,10 @@ class Sequence:
         raise ValueError(pin)
 
     def waveform(self, pin):
-        """PWL points; each input changes half a period before the edge that samples it."""
+        """PWL points; each input changes as the clock falls before the edge that samples it.
+
+        Changing inputs with the clock's falling edge saves the simulator a burst of edges a cycle.
+        """
         if pin == "CLK":
             points = [(0, 0)]
             for index, cycle in enumerate(self.cycles):
@@ -73,7 +76,7 @@ class Sequence:
         for index, cycle in enumerate(self.cycles):
             new = self.pin_levels(pin, cycle)
             if new != level:
-                change = self.edge(index) - self.period / 2
+                change = max(EDGE, self.edge(index) - self.period + self.high)
                 points += [(change, level), (change + EDGE, new)]
                 level = new
         return points
@@ -155,8 +158,11 @@ def save_lines(extra=()):
 
 
 def function_deck():
-    """Walking addresses with distinct bytes, so a stuck or shorted address bit aliases two of them."""
-    sequence = Sequence(period=6.0, high=3.0)
+    """Walking addresses with distinct bytes, so a stuck or shorted address bit aliases two of them.
+
+    The clock is high for its 1.0 ns minimum only, so the self-timed access must outlast it.
+    """
+    sequence = Sequence(period=6.0, high=1.0)
     sequence.idle()
     words = [0, 1, 2, 4, 8, 16, 31]
     data = {word: (word * 0x25 + 0x5A) & 0xFF for word in words}
@@ -170,7 +176,7 @@ def function_deck():
     sequence.idle()
     for word in (0, 2, 31):
         sequence.cycle(address=word)
-    lines = header("function: walking addresses, CE = 0 cycles and a reset during a write, typical", "zeros")
+    lines = header("function: walking addresses, CE = 0 cycles, a reset during a write, short CLK high time", "zeros")
     lines += drivers(sequence) + save_lines() + read_checks(sequence)
     lines += ["", f".tran 20p {sequence.stop:.4g}n uic", ".end"]
     return lines

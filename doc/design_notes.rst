@@ -61,3 +61,21 @@ Bench control scripts
 control language, ``<`` and ``>`` redirect output, and vectors made with ``let`` belong to
 the plot of the last run. *Fix.* Comparisons use ``lt`` and ``gt``, and the search keeps its
 state in the ``const`` plot.
+
+Macro cycle over the simulation budget
+--------------------------------------
+
+*Failed.* Four macro cycles (a write and a read of two words) after one idle cycle, at
+ss_cold, 0.90 V, with a 10 ns cycle, took 10,147 Newton iterations over 3,276 time points
+and 318 s of CPU, that is about 2,000 iterations and 64 s a cycle against the budget of
+1,000 iterations. Device evaluation took 260 s of that, about 25 ms an iteration for the
+macro's 3,100 devices (the control block's 16 kit flip-flops alone are 550 of them). A
+whole ``pattern`` run of 129 cycles would take about 2.3 hours, far over its 30-minute
+bound. *Cause.* Every cycle carries two bursts of edges (inputs at mid-cycle, then the
+clock), the 16 flip-flops switch on each gated clock edge, and the chain's slow
+long-channel edges and the bit-line swings need many small steps. *Tried.* On the same
+deck, ``trtol=20`` and ``reltol=3e-3`` each cut the iterations by 12 %, and KLU changed
+nothing. *Status.* Not fixed. The pattern rows stay open, and ``pattern`` has a short
+time-out in CI so that the rest of the table fits the CI time. The next steps are fewer
+devices in the control block, inputs that change on the clock's falling edge, and a
+shorter chain.

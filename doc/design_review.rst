@@ -108,13 +108,14 @@ Cases from a second reading
    * - 3
      - No row checks the bit-line split at SAE against the sense-amplifier offset.
      - serious
-     - Not built yet. ``pattern`` is to count a read whose split at the sense amplifier is
-       under 100 mV as an error, and the model is to return wrong data below that split.
-     - open
+     - ``pattern`` measures the split between RBL and RBLB of every bit when SAE rises and
+       counts a read under 100 mV as an error. The model, not built yet, is to return wrong
+       data below that split.
+     - ``pattern`` (open while a run exceeds its time-out); the model part is open
    * - 4
      - A short CLK high time cuts a self-timed access when the registers are latches or the
        pulses are formed from GCLK.
      - serious
      - Registers are flip-flops and every pulse comes from the chain driven by ACT, so the
        access does not depend on the CLK high time. The minimum CLK high time is 1.0 ns.
-     - ``pattern`` runs with a 1.0 ns CLK high time
+     - ``function`` and ``pattern`` run with a 1.0 ns CLK high time; row function_tt

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Row decoder netlist writer"""
 
-import pathlib
-import sys
+import typeout
 
 ROWS = 16
 
@@ -65,9 +64,7 @@ def netlist():
 
 
 def main():
-    target = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else pathlib.Path(__file__).with_name("row_decoder.sp"))
-    target.write_text(netlist())
-    print(f"wrote {target}")
+    typeout.write(__file__, netlist())
 
 
 if __name__ == "__main__":

@@ -48,13 +48,14 @@ def test_strobe_is_just_before_next_edge():
     assert f".meas tran r1b0 find v(Q0) at={expected:.4g}n" in lines
 
 
-def test_inputs_change_half_a_period_before_their_edge():
-    print("address bit 0 moves at mid-cycle")
+def test_inputs_change_as_the_clock_falls():
+    print("address bit 0 moves when CLK falls before its edge")
     sequence = macro_decks.Sequence(period=10.0, high=1.0)
     sequence.cycle(address=0)
     sequence.cycle(address=1)
     points = sequence.waveform("A0")
-    change = sequence.edge(1) - 5.0
+    change = sequence.edge(0) + 1.0
+    assert (change + macro_decks.EDGE, 0) in sequence.waveform("CLK")
     assert (change, 0) in points and (change + macro_decks.EDGE, 1) in points
     assert points.index((change, 0)) < points.index((change + macro_decks.EDGE, 1))
 
