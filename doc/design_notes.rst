@@ -79,3 +79,23 @@ nothing. *Status.* Not fixed. The pattern rows stay open, and ``pattern`` has a 
 time-out in CI so that the rest of the table fits the CI time. The next steps are fewer
 devices in the control block, inputs that change on the clock's falling edge, and a
 shorter chain.
+
+Energy over the limit
+---------------------
+
+*Failed.* ``energy`` at tt, 1.2 V, gives 2.38 pJ for the mean of a write and a read, against
+2 pJ. The control block takes 0.62 pJ, the timing chain 0.37 pJ, the decoder 0.17 pJ and
+the bit slices 1.22 pJ. *Cause.* All 16 kit flip-flops and the clock gate switch on every
+access, the chain drives the precharge of 32 columns and a 20 fF dummy word line, and the
+read word line stays open for three chain units, so the bit lines of all 16 columns swing
+far more than the sense amplifier needs. *Status.* Not fixed. Ending the read word line one
+unit after SAE, clock-gating the data registers on reads, and a lighter replica load are the
+next steps.
+
+Standby current over the stretch limit
+--------------------------------------
+
+*Failed.* ``leakage`` at ff_hot, 1.32 V, with the clock stopped, gives 3.9 uA against the
+400 nA stretch limit. *Cause.* The 256 cells and the periphery are all thin-oxide sg13_lv
+devices at minimum length, with no source biasing or power gating. *Status.* Not fixed;
+the row is a stretch row and gates nothing.

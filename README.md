@@ -48,8 +48,8 @@ drawn yet.
 | Q[7:0] | out | Read data, held until the next read |
 | VDD, VSS | | Supply and ground |
 
-The minimum CLK high and low times are 1.0 ns, and the minimum cycle is 10 ns in the low
-range and 6 ns in the standard range.
+The minimum CLK high and low times are 1.0 ns. The testbenches run a 10 ns cycle at 0.90 V
+and 1.08 V and a 6 ns cycle at 1.2 V; a shorter cycle has not been simulated.
 
 ## Results
 
@@ -58,7 +58,30 @@ All figures below are from the schematic (transistors with estimated wire loads)
 mismatch table is what `signoff run signoff/mausel.toml` prints, and every row not met stands
 in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Figure (schematic) | Worst point | State |
+|---|---|---|---|---|
+| function_tt: words written and read, typical | 0 bits | 0 bits | tt, 1.2 V | met |
+| pattern_low, pattern_std: checkerboard and inverse | 0 bits | not measured | every corner | open: a run exceeds its time-out |
+| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.483 ns | ss_cold | met |
+| wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 4.24 ns | sf_cold | met |
+| wl_crit_ratio (goal) | at most 0.5 | 0.114 | | met |
+| nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 7.9986 to 13.98 % | ff_hot, 1.08 V | open |
+| nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 12.35 to 18.97 % | ff_hot, 1.08 V | met |
+| unaccessed_flips_std, unaccessed_flips_low | 0 cells | 0 cells in 80 runs | ff_hot | met |
+| snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 110.5 mV | fs_hot | met |
+| halfsel_flips | 0 cells | 0 cells in 150 runs | | met |
+| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 2.83 ns | ss_cold, 85 C | met |
+| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 4.63 ns | ss_cold, 0 C | met |
+| sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 7.38 mV | tt | met |
+| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 2.38 pJ | tt | open |
+| leakage: standby current (stretch) | at most 400 nA | 3,933 nA | ff_hot, 1.32 V | open |
+| model_agreement, logic and flow rows | | not built | | open |
+
+The unassisted WL_crit is about 0.4 to 0.5 ns in most mismatch samples, but three of the 150
+samples did not flip within 5 ns without the assist and count as 5 ns, which sets the mean +
+3 sigma figure and so the goal. The access rows, the offset row and the pattern rows are to be
+judged on the drawn and extracted column, which is not built yet; their figures here are
+schematic.
 
 ## Use
 
