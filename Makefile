@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRESETS := build/benches/preset_inverse.inc
 
 .PHONY: all build netlists benches test unit signoff pending clean
