@@ -30,9 +30,11 @@ and ss_cold. The line rose to +0.12 to +0.23 V by the time the word line fell. A
 pull-up failed the same way at ff_hot and sf_cold. *Cause.* While the kick is held, NEG
 floats. The cell's current through its access device charges the whole floating node, and a
 strong pull-up keeps that current flowing until the line is above VSS, where the write is
-lost. *Fix.* The pull-up is 0.15 um, the kit's minimum, and every ``nbl`` run writes. The
-unassisted write is then fast, so the goal that the assist halve WL_crit is likely to stay
-open. A re-clamp of NEG partway through the word-line pulse, or a larger ballast, would let
+lost. *Fix.* The pull-up is 0.15 um, the kit's minimum, and every ``nbl`` run writes.
+``sizing/bitcell.py`` then gives I_PG/I_PU = 0.55 at sf_cold, 0.90 V, within the rule of
+1.8, and a nominal WL_crit of 0.282 ns unassisted against 0.167 ns assisted at sf_cold, a
+ratio of 0.59, so its nominal ratio check fails. Under mismatch the goal is met (0.114 in
+the sign-off run), because three of 150 samples do not flip within 5 ns unassisted. A re-clamp of NEG partway through the word-line pulse, or a larger ballast, would let
 a stronger pull-up back in.
 
 Chain too slow to clear for a 6 ns cycle
