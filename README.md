@@ -54,9 +54,9 @@ and 1.08 V and a 6 ns cycle at 1.2 V; a shorter cycle has not been simulated.
 ## Results
 
 All figures below are from the schematic (transistors with estimated wire loads), made by
-`signoff sim signoff/mausel.toml BENCH` at the corner and supply named. The whole corner and
-mismatch table is what `signoff run signoff/mausel.toml` prints, and every row not met stands
-in `signoff/pending`.
+`signoff run signoff/mausel.toml` inside `.ci/run` on a clean clone, with signoff's fixed
+mismatch seeds. Its verdict is SIGNOFF OPEN, and every row not met stands in
+`signoff/pending`. The worst point is the corner and supply where the figure sits.
 
 | Row | Limit | Figure (schematic) | Worst point | State |
 |---|---|---|---|---|
