@@ -25,7 +25,7 @@ class Sequence:
     def edge(self, index):
         return FIRST_EDGE + index * self.period
 
-    def cycle(self, ce=1, we=0, address=0, data=0, lowv="LOWV", reset_at=None, check=True):
+    def cycle(self, ce=1, we=0, address=0, data=0, lowv="LOWV", reset_at=None):
         index = len(self.cycles)
         self.cycles.append({"CE": ce, "WE": we, "A": address, "D": data, "LOWV": lowv})
         if reset_at is not None:
@@ -34,7 +34,7 @@ class Sequence:
             return index
         if we:
             self.memory[address] = data if reset_at is None else None
-        elif check and self.memory.get(address) is not None:
+        elif self.memory.get(address) is not None:
             self.reads.append((index, address, self.memory[address]))
         return index
 
