@@ -24,10 +24,10 @@ VBFWL bf_wl 0 {vdd}
 XBFA vdd bf_wl bf_in bf_a vdd 0 bitcell_half
 XBFB vdd bf_wl bf_in bf_b vdd 0 bitcell_half
 
-.tran 10p 8n
+.tran 10p 8n 0 0.2n
 
 .control
-tran 10p 8n
+tran 10p 8n 0 0.2n
 let supply = v(vdd)[0]
 meas tran half_q find v(xs.xpair1.xcell0.q) at=7.9n
 meas tran half_bl_min min v(xs.bl1) from=1n to=7n

@@ -31,7 +31,7 @@ XBRS rselb preb vdd 0 sg13g2_buf_2
 XS wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 preb rselb rselb wsel0 wsel1 d wen nblf lowv sae q vdd 0 bitslice
 XCQ q 0 cparasitic c=10f
 
-.tran 10p 20n
+.tran 10p 20n 0 0.2n
 
 * unaccessed cells: leg 0 keeps 1 through the first write, leg 1 keeps 0 through the second
 .meas tran a1 find v(xs.xcol.xpair.xcell1.q) at=19.9n

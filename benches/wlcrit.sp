@@ -3,7 +3,7 @@ wlcrit: critical word-line pulse with and without the negative bit-line kick
 .include slice_fixture.inc
 .include ../build/benches/slice_1.inc
 .param lowv=1 wlw=2n assist=1
-.option method=gear reltol=1e-3 chgtol=1e-16
+.option method=trap reltol=1e-3 chgtol=1e-16
 
 VDD vdd 0 {vdd}
 
@@ -28,7 +28,7 @@ XBA a a_in vdd 0 sg13g2_buf_1
 VSAE sae_in 0 0
 XBSAE sae sae_in vdd 0 sg13g2_buf_1
 
-.tran 10p 9.5n
+.tran 10p 9.5n 0 0.2n
 .control
 * state lives in the const plot, since each run makes a new current plot
 let on_ns = 0
@@ -47,28 +47,38 @@ let look = 0
 let q_value = 0
 let t_value = 0
 
-* trial at the 5 ns cap, then a bracket around its crossing time, then bisection to 10 ps
+* trials of 1.5 ns and then the 5 ns cap, a bracket just around the crossing time of the first
+* trial that flips, then bisection to 10 ps
+* Most cells flip well within 1.5 ns, so the short trial saves the 5 ns one. A pulse as long as
+* the trial's crossing time already flips the cell, so the bracket reaches only 50 ps past it.
 foreach kick 1 0
   alterparam assist = $kick
-  alterparam wlw = 5n
-  reset
-  tran 10p 9.5n
-  let const.half = v(vdd)[0]/2
-  meas tran q_cap find v(xs.xcol.xpair.xcell0.q) at=9.4n
-  let const.q_value = q_cap
   let const.result = 5
-  if q_cap lt const.half
-    meas tran t_rise when v(wl0)=$&const.half rise=1
-    meas tran t_cross when v(xs.xcol.xpair.xcell0.q)=v(xs.xcol.xpair.xcell0.qb) cross=1
-    let const.t_value = t_cross - t_rise
+  let const.q_value = 10
+  foreach trial 1.5e-9 5e-9
+    if const.q_value gt const.half
+      alterparam wlw = $trial
+      reset
+      let const.stop = $trial + 4.5e-9
+      let const.look = const.stop - 1e-10
+      tran 10p $&const.stop 0 0.2n
+      let const.half = v(vdd)[0]/2
+      meas tran q_cap find v(xs.xcol.xpair.xcell0.q) at=$&const.look
+      let const.q_value = q_cap
+      if q_cap lt const.half
+        meas tran t_rise when v(wl0)=$&const.half rise=1
+        meas tran t_cross when v(xs.xcol.xpair.xcell0.q)=v(xs.xcol.xpair.xcell0.qb) cross=1
+        let const.t_value = t_cross - t_rise
+      end
+      destroy all
+    end
   end
-  destroy all
   if q_value lt half
     let low = t_value - 3e-10
     if low lt 1e-11
       let low = 1e-11
     end
-    let high = t_value + 3e-10
+    let high = t_value + 5e-11
     let width = high
     let flips = 0
     let tries = 0
@@ -76,9 +86,9 @@ foreach kick 1 0
       let tries = tries + 1
       alterparam wlw = $&width
       reset
-      let stop = width + 4.3e-9
+      let stop = width + 3.9e-9
       let look = stop - 1e-10
-      tran 10p $&stop
+      tran 10p $&stop 0 0.2n
       meas tran q_try find v(xs.xcol.xpair.xcell0.q) at=$&const.look
       let const.q_value = q_try
       if q_try lt const.half

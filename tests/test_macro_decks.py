@@ -45,7 +45,7 @@ def test_strobe_is_just_before_next_edge():
     sequence.cycle(address=1)
     lines = macro_decks.read_checks(sequence)
     expected = macro_decks.FIRST_EDGE + 2 * 10.0 - 0.2
-    assert f".meas tran r1b0 find v(Q0) at={expected:.4g}n" in lines
+    assert f".meas tran r1b0 find v(Q0) at={expected:.3f}n" in lines
 
 
 def test_inputs_change_as_the_clock_falls():
@@ -78,17 +78,77 @@ def test_unknown_pin_fails():
         sequence.waveform("B0")
 
 
-def test_small_split_counts_as_error():
-    print("a split under 100 mV at SAE is an error")
+def test_split_is_judged_with_the_sign_of_the_expected_bit():
+    print("a split under 100 mV or of the wrong sign at SAE is an error")
     sequence = macro_decks.Sequence(period=10.0, high=1.0)
-    sequence.cycle(we=1, address=2, data=0xFF)
+    sequence.memory = {2: 0xFF, 5: 0x00}
     sequence.cycle(address=5)
     sequence.cycle(address=2)
-    lines = "\n".join(macro_decks.read_checks(sequence, split_mv=100))
-    assert "p2b3 find v(xmem.xbit3.rbl,xmem.xbit3.rblb) when v(xmem.sae)='vdd/2' rise=2" in lines
-    assert "n2b3 param='abs(p2b3) < 0.1 ? 1 : 0'" in lines
-    sums = [line for line in lines.split("\n") if line.startswith(".meas tran s0 ")]
-    assert sums and "n2b3" in sums[0]
+    lines, terms, margins = macro_decks.sign_checked_reads(sequence)
+    text = "\n".join(lines)
+    assert "rbl1b3 find v(xmem.xbit3.rbl) when v(xmem.sae)='vdd/2' rise=2" in text
+    assert "rblb1b3 find v(xmem.xbit3.rblb) when v(xmem.sae)='vdd/2' rise=2" in text
+    assert "m1b3 param='1*(rbl1b3 - rblb1b3)'" in text
+    assert "m0b3 param='-1*(rbl0b3 - rblb0b3)'" in text
+    assert "n1b3 param='m1b3 < 0.1 ? 1 : 0'" in text
+    assert "e0b3 param='r0b3 > vdd/2 ? 1 : 0'" in text
+    assert "n1b3" in terms and "e0b3" in terms and margins[0] == "m0b0"
+
+
+def test_pattern_reads_alternate():
+    print("every pattern read expects the complement of the one before")
+    for part in (2, 4):
+        sequence = macro_decks.pattern_quarter(part)
+        words = [word for _, _, word in sequence.reads]
+        assert len(words) == macro_decks.WORDS
+        assert all(word in (0x00, 0xFF) for word in words)
+        assert all(a ^ b == 0xFF for a, b in zip(words, words[1:]))
+
+
+def test_pattern_quarters_follow_the_lock():
+    print("quarters 1 and 3 write over the other kind, 2 and 4 read their preset")
+    cells = {}
+    for part in (1, 2, 3, 4):
+        sequence = macro_decks.pattern_quarter(part)
+        writes = [cycle for cycle in sequence.cycles if cycle["CE"] and cycle["WE"]]
+        reads = [cycle for cycle in sequence.cycles if cycle["CE"] and not cycle["WE"]]
+        assert (len(writes), len(reads)) == ((32, 0) if part in (1, 3) else (0, 32))
+        cells[part] = {cycle["A"]: cycle["D"] for cycle in writes} or dict(sequence.memory)
+    assert cells[1] == cells[2]
+    assert cells[3] == cells[4]
+    assert all(cells[1][word] ^ cells[3][word] == 0xFF for word in range(32))
+    assert cells[1][0] == 0x00 and cells[1][1] == 0xFF and cells[1][2] == 0xFF and cells[1][3] == 0x00
+
+
+def test_cell_check_polarity():
+    print("a cell holding 1 where 0 is expected counts")
+    lines, terms = macro_decks.cell_checks(None, 0, 100.0)
+    text = "\n".join(lines)
+    assert "c0x0q find v(xmem.xbit0.xcol.xpair.xcell0.q) at=100.000n" in text
+    assert "c0x0b find v(xmem.xbit0.xcol.xpair.xcell0.qb) at=100.000n" in text
+    assert "f0x0 param='c0x0q > c0x0b ? 1 : 0'" in text
+    assert "f0x1 param='c0x1q > c0x1b ? 0 : 1'" in text
+    assert len(terms) == 256
+
+
+def test_pwl_times_rise_strictly_in_every_deck():
+    print("every PWL source of every written deck rises strictly in time")
+    import re
+    for build in (macro_decks.function_deck, macro_decks.pattern_deck, macro_decks.access_deck,
+                  macro_decks.energy_deck, macro_decks.leakage_deck):
+        for line in build():
+            match = re.search(r"PWL\((.*)\)", line)
+            if not match:
+                continue
+            words = match.group(1).split()
+            times = [float(word.rstrip("n")) for word in words[0::2]]
+            assert all(later > earlier for earlier, later in zip(times, times[1:])), line[:60]
+
+
+def test_pwl_keeps_edges_past_one_microsecond():
+    print("a 100 ps edge at 1002 ns keeps its width")
+    text = macro_decks.pwl([(1002.0, 0), (1002.1, 1)])
+    assert text == "1002.0000n 0 1002.1000n {vdd}"
 
 
 def test_stopped_cycles_have_no_clock_edge():
