@@ -33,6 +33,8 @@ XBSAE sae sae_in vdd 0 sg13g2_buf_1
 * state lives in the const plot, since each run makes a new current plot
 let on_ns = 0
 let off_ns = 0
+let on_cross_ns = 0
+let off_cross_ns = 0
 let level_mv = 0
 let line_mv = 0
 let half = 0
@@ -49,11 +51,13 @@ let t_value = 0
 
 * trials of 1.5 ns and then the 5 ns cap, a bracket just around the crossing time of the first
 * trial that flips, then bisection to 10 ps
-* Most cells flip well within 1.5 ns, so the short trial saves the 5 ns one. A pulse as long as
-* the trial's crossing time already flips the cell, so the bracket reaches only 50 ps past it.
+* Most cells flip well within 1.5 ns, so the short trial saves the 5 ns one. The bracket is
+* 0.16 ns either side of the trial's crossing time in units of wlw, so bisection needs five
+* steps; a bracket that misses above falls back to the 5 ns cap and stays exact.
 foreach kick 1 0
   alterparam assist = $kick
   let const.result = 5
+  let const.t_value = 0
   let const.q_value = 10
   foreach trial 1.5e-9 5e-9
     if const.q_value gt const.half
@@ -74,11 +78,11 @@ foreach kick 1 0
     end
   end
   if q_value lt half
-    let low = t_value - 3e-10
+    let low = t_value - 1.6e-10
     if low lt 1e-11
       let low = 1e-11
     end
-    let high = t_value + 5e-11
+    let high = t_value + 1.6e-10
     let width = high
     let flips = 0
     let tries = 0
@@ -119,11 +123,13 @@ foreach kick 1 0
   end
   if $kick = 1
     let on_ns = result
+    let on_cross_ns = t_value*1e9
     let level_mv = line_mv
   else
     let off_ns = result
+    let off_cross_ns = t_value*1e9
   end
 end
-print on_ns off_ns level_mv
+print on_ns off_ns level_mv on_cross_ns off_cross_ns
 .endc
 .end

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry records a design failure met while building the first cut: what failed, its
-cause and the fix. Figures name the run that made them; all are schematic.
+Each entry records a design failure: what failed, its cause and the fix. Figures name the
+run that made them, and all are schematic.
 
 Write enable never rose
 -----------------------
@@ -70,17 +70,160 @@ Macro cycle over the simulation budget
 *Failed.* Four macro cycles (a write and a read of two words) after one idle cycle, at
 ss_cold, 0.90 V, with a 10 ns cycle, took 10,147 Newton iterations over 3,276 time points
 and 318 s of CPU, that is about 2,000 iterations and 64 s a cycle against the budget of
-1,000 iterations. Device evaluation took 260 s of that, about 25 ms an iteration for the
-macro's 3,100 devices (the control block's 16 kit flip-flops alone are 550 of them). A
-whole ``pattern`` run of 129 cycles would take about 2.3 hours, far over its 30-minute
-bound. *Cause.* Every cycle carries two bursts of edges (inputs at mid-cycle, then the
-clock), the 16 flip-flops switch on each gated clock edge, and the chain's slow
-long-channel edges and the bit-line swings need many small steps. *Tried.* On the same
-deck, ``trtol=20`` and ``reltol=3e-3`` each cut the iterations by 12 %, and KLU changed
-nothing. *Status.* Not fixed. The pattern rows stay open, and ``pattern`` has a short
-time-out in CI so that the rest of the table fits the CI time. The next steps are fewer
-devices in the control block, inputs that change on the clock's falling edge, and a
-shorter chain.
+1,000 iterations. A whole ``pattern`` run of 129 cycles would have taken about 2.3 hours.
+*Cause.* Gear integration with ``.tran 20p``, which also caps every step at 20 ps, and the
+long sequence of edges in one access. *Fix.* The pattern runs as four quarters of 32
+accesses, each its own run. The macro decks use trapezoidal integration with a 1 ns step
+cap, KLU takes the matrix, and the chain clears in parallel (see the next note). Each option
+was kept only where the access time and the smallest split at SAE moved by less than 2 % at
+tt.
+
+All runs below are the ``access`` deck (an idle cycle and three reads, 42.5 ns) at ss_cold,
+0.90 V, LOWV = 1, with ``.option acct`` added, eight runs side by side on the eight cores.
+CPU is user time. The first block is the macro as it first landed, the second the macro
+with the parallel chain clear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 12 10 20
+
+   * - Options
+     - Iterations
+     - Points
+     - CPU, s
+     - Access time, ns
+   * - gear, reltol=1e-3, ``.tran 20p``
+     - 7,750
+     - 2,556
+     - 253
+     - 4.635
+   * - gear, reltol=2e-3, 1 ns tmax
+     - 5,320
+     - 1,434
+     - 169
+     - 4.654
+   * - trap, reltol=2e-3, 1 ns tmax
+     - 3,252
+     - 795
+     - 104
+     - 4.649
+   * - trap, reltol=2e-3, 2 ns tmax
+     - 3,228
+     - 782
+     - 109
+     - 4.650
+   * - trap, reltol=2e-3, vntol=1e-5, abstol=1e-10
+     - 3,183
+     - 794
+     - 98
+     - 4.651
+   * - trap, reltol=3e-3
+     - 2,707
+     - 633
+     - 91
+     - 4.748
+   * - trap, reltol=2e-3, trtol=10
+     - 2,698
+     - 624
+     - 93
+     - 4.747
+   * - trap, reltol=2e-3, chgtol=1e-15
+     - 2,040
+     - 386
+     - 77
+     - 4.980
+   * - trap, reltol=2e-3, trtol=20
+     - 2,162
+     - 392
+     - 72
+     - 4.997
+   * - chain clear, KLU, trap, reltol=2e-3
+     - 3,073
+     - 759
+     - 89
+     - 4.760
+   * - chain clear, KLU, trap, reltol=3e-3
+     - 2,571
+     - 592
+     - 78
+     - 4.835
+   * - chain clear, KLU, trap, reltol=2e-3, trtol=10
+     - 2,580
+     - 595
+     - 75
+     - 4.839
+   * - chain clear, KLU, trap, reltol=3e-3, trtol=10
+     - 2,154
+     - 452
+     - 64
+     - 4.901
+
+KLU leaves the iterations as they are (3,201 on one deck) and cut the analysis from 81.9 to
+72.5 s, because factoring took 6.9 s of it and takes 2.1 s with KLU. Device evaluation is
+about 85 % of the rest. The same ``access`` deck at tt, 0.90 V, with the chain clear and
+KLU gave 3.454 ns, 2,918 iterations and a smallest split at SAE of 102.5 mV with
+reltol=2e-3, and 3.498 ns (+1.3 %), 2,388 iterations and 101.7 mV (-0.8 %) with reltol=3e-3.
+With trtol=10 as well the access time moved +5.3 % at tt, so it was not kept. The
+``pattern`` and ``function`` decks use reltol=3e-3 and ``access`` keeps 2e-3.
+
+With reltol=3e-3 an access costs about 800 iterations, within the budget of 1,000. At
+about 30 ms an iteration with eight runs side by side (22 ms alone), that is 24 CPU-s an
+access, over the 20 CPU-s that would let the 60 pattern quarters fit the CI time with room
+to spare. Each iteration evaluates about 3,100 PSP devices, so the next steps are fewer
+devices in the control block and fewer sequential edges an access.
+
+The slice benches had the same step cap, 10 ps in gear. ``wlcrit`` now uses trap with
+reltol=1e-3 and a 0.2 ns cap. On mismatch sample 1 at tt, 0.90 V, this alone moved on_ns
+from 0.2869 to 0.2887 ns and off_ns from 0.3788 to 0.3766 ns, and took 69 s against about
+110 s. The search then starts with a 1.5 ns trial, and runs the 5 ns one only when the cell
+has not flipped. A first attempt to narrow its bracket to the trial's crossing time plus
+50 ps missed: the critical pulse is 0.09 to 0.17 ns longer than the crossing time, so every
+search fell back to the 5 ns cap (30 transients a sample at sf_cold and ss_cold). The
+bracket is now 0.16 ns either side of the crossing time, in the units of the pulse
+parameter, and a sample takes 15 or 16 transients. On two samples at sf_cold and ss_cold the
+figures agree with the exact fall-back search within 9 ps, under the 10 ps step.
+``halfsel`` and ``unaccessed`` keep gear and lose only the 10 ps cap (28 s against 37 s and
+113 s against 174 s for their tt runs), with the same flip counts.
+
+Pattern checks found no vector
+------------------------------
+
+*Failed.* The first quarter runs measured nothing: every ``find v(a,b)`` of a cell's q and qb,
+or of RBL and RBLB, failed with "no such vector". *Cause.* ngspice's ``meas`` finds no vector
+for the difference of two nodes this deep in the hierarchy, although each node is saved.
+*Fix.* Each node is found on its own and the difference is a ``param`` measure.
+
+Split at SAE under the sense margin
+-----------------------------------
+
+*Failed.* With SAE taken from m4, half a unit after the read word line opens, the smallest
+split at SAE on the ``access`` deck was 101.7 mV at tt, 0.90 V, 75.9 mV at ss_cold, 0.90 V,
+and 53.8 mV at ss_cold, 0.85 V, against the 100 mV sense margin that the pattern rows judge.
+The data was still read correctly, since the offset sigma is about 7 mV. *Cause.* At the
+slow corners the cell current falls faster than the chain slows down. *Fix.* SAE is taken
+from m5, one unit later. The smallest split is then 242.7 mV at tt, 198.0 mV at ss_cold and
+164.9 mV at ss_cold, 0.85 V, and the access time grows by about 0.45 ns (5.30 ns at
+ss_cold, 0.90 V, against the 7 ns limit).
+
+Latch registers raced the short clock high time
+-----------------------------------------------
+
+*Tried and withdrawn.* Kit latches held closed by GCLK, ACT and BUSY in place of the 15
+register flip-flops cut the control block from 550 to 342 devices, the device evaluation
+time by about 5 % and the access time at ss_cold, 0.90 V, from 4.65 to 4.11 ns, because
+GCLK then drives one flip-flop instead of sixteen. *Cause of withdrawal.* A latch reopens
+if GCLK falls before ACT rises, and ACT rose 0.83 ns after CLK at ss_cold, 0.90 V, so a
+1.0 ns CLK high time left 0.17 ns, and less at 0.85 V. The registers stay flip-flops, and
+the minimum CLK high time stays 1.0 ns.
+
+Parallel chain clear
+--------------------
+
+*Change.* After DONE the chain cleared one stage after another, so the macro was still
+switching 1.5 ns after ACT fell. Each unit's middle node now has a pull-up on ACT, and the
+chain clears in about 0.9 ns at ss_cold, 0.90 V. On the ``access`` deck this cut the
+iterations by 5.5 % and added 0.11 ns to the access time, since the pull-ups load the
+middle nodes.
 
 Energy over the limit
 ---------------------

@@ -50,10 +50,11 @@ Findings on the plan
    * - 5
      - The pattern runs did not fit the CI time.
      - serious
-     - Gear integration with chgtol=1e-16 and no step cap, ``uic`` with ``.ic`` presets, and
-       four macro cycles timed at ss_cold, 0.90 V before the first whole CI run.
-     - the cost run in the design notes; the pattern rows stay open while a run exceeds its
-       bound
+     - ``uic`` with ``.ic`` presets, the pattern split into four quarters of 32 accesses,
+       trapezoidal integration with a 1 ns step cap and KLU, and a chain that clears in
+       parallel. The cost runs at ss_cold, 0.90 V, are recorded before each whole CI run.
+     - the cost table in the design notes; every pattern quarter at every corner in
+       ``signoff run``; the CI log's duration
    * - 6
      - A model without the control, decoder and SAE-to-Q delays misses 15 % at most corners.
      - serious
@@ -109,13 +110,17 @@ Cases from a second reading
      - No row checks the bit-line split at SAE against the sense-amplifier offset.
      - serious
      - ``pattern`` measures the split between RBL and RBLB of every bit when SAE rises and
-       counts a read under 100 mV as an error. The model, not built yet, is to return wrong
-       data below that split.
-     - ``pattern`` (open while a run exceeds its time-out); the model part is open
+       counts a read whose split is under 100 mV, or of the wrong sign, as an error. SAE was
+       moved one chain unit later when the split read 76 mV at ss_cold, 0.90 V (design
+       notes). The model, not built yet, is to return wrong data below that split.
+     - the reading quarters of rows pattern_low, pattern_std and pattern_085; the model part
+       is open
    * - 4
      - A short CLK high time cuts a self-timed access when the registers are latches or the
        pulses are formed from GCLK.
      - serious
      - Registers are flip-flops and every pulse comes from the chain driven by ACT, so the
        access does not depend on the CLK high time. The minimum CLK high time is 1.0 ns.
-     - ``function`` and ``pattern`` run with a 1.0 ns CLK high time; row function_tt
+     - ``function`` and ``pattern`` run with a 1.0 ns CLK high time; row function_tt and the
+       pattern rows. Latch registers were tried and withdrawn because they break this case
+       (design notes)

@@ -81,10 +81,12 @@ XWL6 wl2 rdx VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 XWL7 WLEN wlenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ four predecoder gates
 XWL8 WLEN wlenb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* sense enable from t3 on a read
-XSA1 sa1 m4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR(m4, WE), series pair
+* sense enable from t4 on a read
+* SAE waits for m5, one unit after the word line opens, because from m4 the split at SAE was
+* 76 mV at ss_cold, 0.90 V, under the 100 mV sense margin.
+XSA1 sa1 m5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR(m5, WE), series pair
 XSA2 sae0 WE sa1 VDD sg13_lv_pmos w=0.6u l=0.13u
-XSA3 sae0 m4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XSA3 sae0 m5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XSA4 sae0 WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XSA5 sae0b sae0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XSA6 sae0b sae0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
