@@ -169,8 +169,9 @@ With trtol=10 as well the access time moved +5.3 % at tt, so it was not kept. Th
 With reltol=3e-3 an access costs about 800 iterations, within the budget of 1,000. At
 about 30 ms an iteration with eight runs side by side (22 ms alone), that is 24 CPU-s an
 access, over the 20 CPU-s that would let the 60 pattern quarters fit the CI time with room
-to spare. Each iteration evaluates about 3,100 PSP devices, so the next steps are fewer
-devices in the control block and fewer sequential edges an access.
+to spare. In the CI run a quarter took 495 to 652 s, and the whole ``.ci/run`` took about
+100 minutes on 8 cores. Each iteration evaluates about 3,100 PSP devices, so the next steps
+are fewer devices in the control block and fewer sequential edges an access.
 
 The slice benches had the same step cap, 10 ps in gear. ``wlcrit`` now uses trap with
 reltol=1e-3 and a 0.2 ns cap. On mismatch sample 1 at tt, 0.90 V, this alone moved on_ns
@@ -216,6 +217,15 @@ if GCLK falls before ACT rises, and ACT rose 0.83 ns after CLK at ss_cold, 0.90 
 1.0 ns CLK high time left 0.17 ns, and less at 0.85 V. The registers stay flip-flops, and
 the minimum CLK high time stays 1.0 ns.
 
+Gated clock too slow at 0.85 V
+------------------------------
+
+*Failed.* The pattern quarter that writes the inverse at ss_cold, 0.85 V, counted 256 wrong
+cells: no access started. *Cause.* The kit clock gate drove the sixteen flip-flop clocks
+directly, and GCLK reached only 0.67 V before the 1.0 ns CLK pulse ended, so ACT never set.
+*Fix.* A kit buf_4 drives the flip-flop clocks from the clock gate. The same quarter then
+read 0 errors, and all 20 quarters at 0.85 V passed in the CI run.
+
 Parallel chain clear
 --------------------
 
@@ -236,6 +246,12 @@ read word line stays open for three chain units, so the bit lines of all 16 colu
 far more than the sense amplifier needs. *Status.* Not fixed. Ending the read word line one
 unit after SAE, clock-gating the data registers on reads, and a lighter replica load are the
 next steps.
+
+*Since.* The timing changes made for the pattern runs (SAE one unit later, the parallel
+chain clear and the clock buffer) raised the figure to 2.678 pJ in the CI run: control
+0.665 pJ, timing 0.423 pJ, decoder 0.169 pJ and bit slices 1.421 pJ. The bit slices draw
+1.90 pJ in the write cycle and 0.94 pJ in the read cycle. Which change costs what has not
+been separated yet.
 
 Standby current over the stretch limit
 --------------------------------------

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each
 finding below came with a failing case worked by hand, and the plan was changed to fix it.
-The second table holds the cases that a later reading of the plan raised. The last column
-names the run or test that covers each case today; "open" means no run covers it yet.
+The second table holds the cases that a later reading of the plan raised, and the third the
+findings on the first cut. The last column names the run or test that covers each case today;
+"open" means no run covers it yet.
 
 Findings on the plan
 --------------------
@@ -124,3 +125,95 @@ Cases from a second reading
      - ``function`` and ``pattern`` run with a 1.0 ns CLK high time; row function_tt and the
        pattern rows. Latch registers were tried and withdrawn because they break this case
        (design notes)
+
+Findings on the first cut
+-------------------------
+
+The landed first cut was read against the specification, and its simulation cost was measured
+on the pattern deck. Rows marked "open" are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The pattern rows never ran: an access cost about 2,650 iterations at ss_cold, 0.90 V,
+       and the 15 pattern points would have needed about 1,900 CPU-minutes.
+     - serious
+     - Each point runs as four quarters of 32 accesses. The macro decks use trapezoidal
+       integration with a 1 ns step cap and KLU, the long runs reltol=3e-3 after the access
+       time and the smallest split moved by less than 2 % at tt, and the chain clears in
+       parallel. An access now costs about 800 iterations and 24 CPU-s at ss_cold, 0.90 V,
+       over the 20 CPU-s target.
+     - every pattern quarter at every corner in ``signoff run``; the cost table in the
+       design notes; the simulation-cost row of ``signoff/pending``
+   * - 11
+     - PWL times printed with four significant digits lose every edge after 1 us.
+     - serious
+     - Times are written in fixed point with four decimals of a nanosecond.
+     - unit tests ``test_pwl_times_rise_strictly_in_every_deck`` and
+       ``test_pwl_keeps_edges_past_one_microsecond``
+   * - 12
+     - A stale Q passes, because many reads expect the word that Q already holds, and the
+       split check takes the absolute value.
+     - serious
+     - ``pattern`` reads in the order 0, 1, 3, 2, 4, 5, 7, 6, and so on, so each read
+       expects the complement of the one before, and its first read finds the sense latches
+       preset to the complement. The split's sign is compared with the expected bit. The
+       read order of ``function`` is not changed yet.
+     - unit tests ``test_pattern_reads_alternate`` and
+       ``test_split_is_judged_with_the_sign_of_the_expected_bit``; the pattern rows.
+       ``function``: open
+   * - 13
+     - ``nbl`` judges both bounds on the brief dip, so a lost write passes.
+     - serious
+     - open
+     - open
+   * - 14
+     - The precharge turns on while the write driver still holds the line, about 0.2 pJ a
+       write.
+     - serious
+     - open
+     - open
+   * - 15
+     - The kick sits at the top of both windows, and the flipping cell drains it.
+     - serious
+     - open
+     - open
+   * - 16
+     - ``wlcrit`` fires NBLF from a kit buffer, earlier and sharper than the macro's replica.
+     - serious
+     - open
+     - open
+   * - 17
+     - The standard range's write is never run under mismatch.
+     - moderate
+     - open
+     - open
+   * - 18
+     - A 14 % kick at 1.32 V puts about 1.5 V across the write pass devices.
+     - moderate
+     - open
+     - open
+   * - 19
+     - The unaccessed-cell rows run at ff_hot, the shallowest kick.
+     - moderate
+     - open
+     - open
+   * - 20
+     - Rows judged extracted read "met" while they run on the schematic, and some comments
+       give figures that the sizes do not.
+     - moderate
+     - The README says "met on the schematic" for every row. The comments are not recomputed
+       yet.
+     - README; comments: open
+   * - 21
+     - In the macro's order the kick comes late, after the nominal cell has flipped.
+     - serious
+     - open
+     - open

@@ -8,8 +8,8 @@ cap_cmim capacitor kicks it below VSS, which shortens the word-line pulse that f
 LOWV adds a second capacitor for a deeper kick in the low range.
 
 This is the first cut: every analog block is a transistor circuit, the control logic is the
-kit's standard cells, and the whole macro writes and reads at the typical corner. Nothing is
-drawn yet.
+kit's standard cells, and the whole macro writes and reads the checkerboard and its inverse at
+every corner on the schematic. Nothing is drawn yet.
 
 ## Block diagram
 
@@ -54,34 +54,41 @@ and 1.08 V and a 6 ns cycle at 1.2 V; a shorter cycle has not been simulated.
 ## Results
 
 All figures below are from the schematic (transistors with estimated wire loads), made by
-`signoff run signoff/mausel.toml` inside `.ci/run` on a clean clone, with signoff's fixed
-mismatch seeds. Its verdict is SIGNOFF OPEN, and every row not met stands in
-`signoff/pending`. The worst point is the corner and supply where the figure sits.
+`signoff run signoff/mausel.toml` inside `.ci/run` on a clean clone with an empty HOME, with
+signoff's fixed mismatch seeds. Its verdict is SIGNOFF OPEN, and every row not met stands in
+`signoff/pending`. The worst point is the corner and supply where the figure sits. "Met"
+means met on the schematic: the rows that the specification judges on the extracted column
+(pattern, access and offset) wait for the drawn column.
 
 | Row | Limit | Figure (schematic) | Worst point | State |
 |---|---|---|---|---|
 | function_tt: words written and read, typical | 0 bits | 0 bits | tt, 1.2 V | met |
-| pattern_low, pattern_std: checkerboard and inverse | 0 bits | not measured | every corner | open: a run exceeds its time-out |
-| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.483 ns | ss_cold | met |
+| pattern_low: checkerboard and inverse, 0.90 V | 0 bits | 0 bits in 20 quarters | every corner | met |
+| pattern_std: checkerboard and inverse, 1.08 V | 0 bits | 0 bits in 20 quarters | every corner | met |
+| pattern_085: checkerboard and inverse, 0.85 V (stretch) | 0 bits | 0 bits in 20 quarters | every corner | met |
+| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.476 ns | ss_cold | met |
 | wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 4.24 ns | sf_cold | met |
-| wl_crit_ratio (goal) | at most 0.5 | 0.114 | | met |
-| nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 7.9986 to 13.98 % | ff_hot, 1.08 V | open |
-| nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 12.35 to 18.97 % | ff_hot, 1.08 V | met |
+| wl_crit_ratio (goal) | at most 0.5 | 0.112 | | met |
+| nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 7.983 to 13.995 % | ff_hot, 1.08 V | open |
+| nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 12.364 to 18.97 % | ff_hot, 1.08 V | met |
 | unaccessed_flips_std, unaccessed_flips_low | 0 cells | 0 cells in 80 runs | ff_hot | met |
-| snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 110.5 mV | fs_hot | met |
+| snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 110.7 mV | fs_hot | met |
 | halfsel_flips | 0 cells | 0 cells in 150 runs | | met |
-| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 2.83 ns | ss_cold, 85 C | met |
-| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 4.63 ns | ss_cold, 0 C | met |
+| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.149 ns | ss_cold, 85 C | met |
+| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 4.951 ns | ss_cold, 0 C | met |
 | sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 7.38 mV | tt | met |
-| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 2.38 pJ | tt | open |
-| leakage: standby current (stretch) | at most 400 nA | 3,933 nA | ff_hot, 1.32 V | open |
+| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 2.678 pJ | tt | open |
+| leakage: standby current (stretch) | at most 400 nA | 3,954 nA | ff_hot, 1.32 V | open |
 | model_agreement, logic and flow rows | | not built | | open |
 
-The unassisted WL_crit is about 0.4 to 0.5 ns in most mismatch samples, but three of the 150
-samples did not flip within 5 ns without the assist and count as 5 ns, which sets the mean +
-3 sigma figure and so the goal. The access rows, the offset row and the pattern rows are to be
-judged on the drawn and extracted column, which is not built yet; their figures here are
-schematic.
+Each pattern point runs as four quarters of 32 accesses: the checkerboard written over its
+inverse, read back, then the same for the inverse. A reading quarter counts every wrong Q
+bit, every read whose bit-line split at SAE is under 100 mV or of the wrong sign, and every
+cell that lost its value. The smallest split was 193.6 mV at 0.90 V and 162.9 mV at 0.85 V,
+both at ss_cold. The unassisted WL_crit is 0.32 to 1.01 ns in 147 of the 150 mismatch
+samples, but three samples do not flip within 5 ns without the assist and count as 5 ns,
+which sets the mean + 3 sigma figure and so the goal. The assisted WL_crit is 0.22 to
+0.47 ns in every sample.
 
 ## Use
 
@@ -95,7 +102,12 @@ make          # build the control netlist and the decks, then run the typical fu
 make test     # build, unit tests, signoff run on each configuration in signoff/, then the open items
 ```
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores it takes
+about 100 minutes, far over the 30 minutes that the specification aims at. The 60 pattern
+quarters take about three quarters of the CPU time: each is a transistor run of the whole
+macro, about 3,100 PSP devices, for 33 cycles, and takes 8 to 11 minutes. `wlcrit`, with 150
+mismatch samples of a bisection, takes most of the rest. The design notes record the cost
+of each step.
 
 ## Layout of the repository
 
