@@ -130,17 +130,16 @@ def sources(sequence):
     return lines
 
 
-def macro_instance(top="mausel", supplies="vdd"):
+def macro_lines(top="mausel", supplies="vdd"):
     data = " ".join(f"D{bit}" for bit in range(BITS))
     outputs = " ".join(f"Q{bit}" for bit in range(BITS))
-    return f"XMEM CLK CE WE A0 A1 A2 A3 A4 {data} LOWV RST_N {outputs} {supplies} 0 {top}"
+    lines = ["", "* macro and its output load",
+             f"XMEM CLK CE WE A0 A1 A2 A3 A4 {data} LOWV RST_N {outputs} {supplies} 0 {top}"]
+    return lines + [f"XCQ{bit} Q{bit} 0 cparasitic c=10f" for bit in range(BITS)]
 
 
 def drivers(sequence, top="mausel", supplies="vdd"):
-    lines = sources(sequence)
-    lines += ["", "* macro and its output load", macro_instance(top, supplies)]
-    lines += [f"XCQ{bit} Q{bit} 0 cparasitic c=10f" for bit in range(BITS)]
-    return lines
+    return sources(sequence) + macro_lines(top, supplies)
 
 
 def read_checks(sequence):
@@ -160,7 +159,7 @@ def read_checks(sequence):
 
 
 def save_lines(extra=()):
-    """Save cards of a few nodes each, because ngspice loses the nodes of a very long card."""
+    """Save cards of eight nodes each."""
     nodes = ["v(CLK)"] + [f"v(Q{bit})" for bit in range(BITS)] + list(extra)
     return [""] + [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
@@ -207,7 +206,7 @@ def word_value(word, kind):
     return 0xFF if checkerboard(word) ^ kind else 0x00
 
 
-def cell_checks(sequence, kind, at):
+def cell_checks(kind, at):
     """A measure for every array cell at time at, and the count of cells not holding kind.
 
     q and qb are found one by one, since ngspice finds no vector for a difference of
@@ -293,8 +292,7 @@ def pattern_deck():
     """One deck for the four quarters; the .if blocks pick the quarter that part names."""
     lines = header("pattern: one quarter of the checkerboard and its inverse, short CLK high time", None,
                    LONG_OPTIONS)
-    lines += [".param quarter={part}", "", "* macro and its output load", macro_instance()]
-    lines += [f"XCQ{bit} Q{bit} 0 cparasitic c=10f" for bit in range(BITS)]
+    lines += [".param quarter={part}"] + macro_lines()
     saved = ["v(xmem.sae)"] + [f"v(xmem.xbit{bit}.{line})" for bit in range(BITS) for line in ("rbl", "rblb")]
     saved += [f"v({macro_cell(row, column)}.{node})" for row in range(16) for column in range(2 * BITS)
               for node in ("q", "qb")]
@@ -312,7 +310,7 @@ def pattern_deck():
                 high, low = ("qr", "qs") if first >> bit & 1 else ("qs", "qr")
                 lines.append(f".ic v(xmem.xbit{bit}.xcol.xsa.{high})={{vdd}} v(xmem.xbit{bit}.xcol.xsa.{low})=0")
         lines += sources(sequence)
-        checks, terms = cell_checks(sequence, kind, sequence.stop - 0.3)
+        checks, terms = cell_checks(kind, sequence.stop - 0.3)
         if not writes:
             read_lines, read_terms, margins = sign_checked_reads(sequence)
             checks += read_lines

@@ -34,8 +34,8 @@ XU7Q t7 m7 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XU7M t7 m7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * parallel clear
-* Each unit's middle node is pulled up as soon as ACT falls, so the chain clears in two stages
-* instead of fourteen and the macro goes quiet about 1 ns sooner after an access at ss 0.9 V.
+* Each unit's middle node is pulled up as soon as ACT falls, so the units clear together and
+* t7 falls about 0.9 ns after ACT at ss 0.9 V.
 XCL2 m2 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ outruns the 0.5 um pull-down still on
 XCL3 m3 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCL4 m4 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -82,7 +82,7 @@ XWL7 WLEN wlenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ four predecoder gates
 XWL8 WLEN wlenb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * sense enable from t4 on a read
-* SAE waits for m5, one unit after the word line opens, because from m4 the split at SAE was
+* SAE waits for m5, one chain unit later than m4, because from m4 the split at SAE was
 * 76 mV at ss_cold, 0.90 V, under the 100 mV sense margin.
 XSA1 sa1 m5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR(m5, WE), series pair
 XSA2 sae0 WE sa1 VDD sg13_lv_pmos w=0.6u l=0.13u

@@ -122,7 +122,7 @@ def test_pattern_quarters_follow_the_lock():
 
 def test_cell_check_polarity():
     print("a cell holding 1 where 0 is expected counts")
-    lines, terms = macro_decks.cell_checks(None, 0, 100.0)
+    lines, terms = macro_decks.cell_checks(0, 100.0)
     text = "\n".join(lines)
     assert "c0x0q find v(xmem.xbit0.xcol.xpair.xcell0.q) at=100.000n" in text
     assert "c0x0b find v(xmem.xbit0.xcol.xpair.xcell0.qb) at=100.000n" in text
