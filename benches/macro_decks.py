@@ -14,11 +14,10 @@ SENSE_MARGIN = 0.1
 PRESET_NAMES = {0: "checkerboard", 1: "inverse"}
 
 # Trapezoidal steps with a 1 ns step cap; doc/design_notes.rst has the runs behind each choice.
-# The access time keeps reltol=2e-3, the long pattern and function runs take 3e-3, and energy
-# and leakage integrate a current and keep gear.
+# The access time, the energy and the standby current keep reltol=2e-3, and the long pattern
+# and function runs take 3e-3.
 ACCESS_OPTIONS = "method=trap reltol=2e-3 chgtol=1e-16"
 LONG_OPTIONS = "method=trap reltol=3e-3 chgtol=1e-16"
-SLOW_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16"
 FIRST_EDGE = 2.0
 
 
@@ -304,11 +303,7 @@ def pattern_deck():
         stop = max(stop, sequence.stop)
         lines += ["", f".if (quarter == {part})", f".include ../build/benches/preset_{PRESET_NAMES[preset]}.inc"]
         if not writes:
-            first = sequence.reads[0][2]
-            lines.append("* sense latches hold the complement of the first word read")
-            for bit in range(BITS):
-                high, low = ("qr", "qs") if first >> bit & 1 else ("qs", "qr")
-                lines.append(f".ic v(xmem.xbit{bit}.xcol.xsa.{high})={{vdd}} v(xmem.xbit{bit}.xcol.xsa.{low})=0")
+            lines += latch_preset(sequence.reads[0][2])
         lines += sources(sequence)
         checks, terms = cell_checks(kind, sequence.stop - 0.3)
         if not writes:
@@ -324,15 +319,27 @@ def pattern_deck():
     return lines
 
 
+def latch_preset(first):
+    """Initial conditions that leave every sense latch holding the complement of the word first."""
+    lines = ["* sense latches hold the complement of the first word read"]
+    for bit in range(BITS):
+        high, low = ("qr", "qs") if first >> bit & 1 else ("qs", "qr")
+        lines.append(f".ic v(xmem.xbit{bit}.xcol.xsa.{high})={{vdd}} v(xmem.xbit{bit}.xcol.xsa.{low})=0")
+    return lines
+
+
 def access_deck():
+    """Two reads after an idle cycle; word 31 of the checkerboard is 0x00 and word 30 is 0xFF."""
     sequence = Sequence(period=10.0, high=5.0)
+    sequence.memory = {word: word_value(word, 0) for word in (30, 31)}
     sequence.idle()
-    reads = [sequence.cycle(address=word) for word in (31, 30, 31)]
+    reads = [sequence.cycle(address=word) for word in (31, 30)]
     lines = header("access: CLK to Q on reads that toggle every output both ways", "checkerboard", ACCESS_OPTIONS)
+    lines += latch_preset(sequence.reads[0][2])
     lines += drivers(sequence) + save_lines()
-    lines += ["", "* CLK to Q for every bit, rising on the second read and falling on the third"]
+    lines += ["", "* CLK to Q for every bit, falling on the first read and rising on the second"]
     names = []
-    for index, edge in ((reads[1], "rise"), (reads[2], "fall")):
+    for index, edge in ((reads[0], "fall"), (reads[1], "rise")):
         start = sequence.edge(index) - 0.5
         for bit in range(BITS):
             name = f"t{edge}{bit}"
@@ -352,7 +359,7 @@ def energy_deck():
     sequence.idle()
     write = sequence.cycle(we=1, address=12, data=0xA5)
     read = sequence.cycle(address=12)
-    lines = header("energy: supply charge of one write and one read, typical", "checkerboard", SLOW_OPTIONS)
+    lines = header("energy: supply charge of one write and one read, typical", "checkerboard", ACCESS_OPTIONS)
     lines = [line for line in lines if not line.startswith("VDD ")]
     groups = ("ctrl", "timing", "decoder", "slices")
     lines += [f"VDD{group.upper()} vdd_{group} 0 {{vdd}}" for group in groups]
@@ -370,7 +377,7 @@ def energy_deck():
     for group in groups:
         lines.append(f".meas tran {group}_pj param='-1e12*vdd*(q_write_{group} + q_read_{group})/2'")
         lines.append(f".meas tran {group}_pct param='100*{group}_pj/pj'")
-    lines += ["", f".tran 20p {sequence.stop:.3f}n uic", ".end"]
+    lines += ["", f".tran 20p {sequence.stop:.3f}n 0 1n uic", ".end"]
     return lines
 
 
@@ -379,14 +386,14 @@ def leakage_deck():
     sequence.idle()
     sequence.cycle(address=3)
     sequence.idle(6, clock=False)
-    lines = header("leakage: standby supply current after an access", "checkerboard", SLOW_OPTIONS)
+    lines = header("leakage: standby supply current after an access", "checkerboard", ACCESS_OPTIONS)
     lines.append("VMACRO vdd_macro 0 {vdd}")
     lines += drivers(sequence, supplies="vdd_macro") + save_lines(["i(VMACRO)"])
     start = sequence.edge(len(sequence.cycles)) - 20.5
     lines += ["", "* mean macro supply current over the last 20 ns, clock stopped and CE low"]
     lines.append(f".meas tran i_idle avg i(VMACRO) from={start:.3f}n to={start + 20:.3f}n")
     lines.append(".meas tran na param='-1e9*i_idle'")
-    lines += ["", f".tran 20p {sequence.stop:.3f}n uic", ".end"]
+    lines += ["", f".tran 20p {sequence.stop:.3f}n 0 1n uic", ".end"]
     return lines
 
 

@@ -2,7 +2,9 @@ unaccessed: cells of the written column facing the negative line, both polaritie
 .include ../spice/bitslice.sp
 .include ../build/benches/slice_10.inc
 .param lowv=1
-.option method=gear reltol=1e-3 chgtol=1e-16
+* trapezoidal steps: on a sample at ff_hot, 1.32 V, the flip count matched gear with
+* reltol=1e-3 and no cell level moved by 1 uV, in 6.0 s against 9.6 s (doc/design_notes.rst)
+.option method=trap reltol=2e-3 chgtol=1e-16
 
 VDD vdd 0 {vdd}
 

@@ -46,16 +46,21 @@ let flips = 0
 let tries = 0
 let stop = 0
 let look = 0
+let res = 0
 let q_value = 0
 let t_value = 0
 
 * trials of 1.5 ns and then the 5 ns cap, a bracket just around the crossing time of the first
-* trial that flips, then bisection to 10 ps
+* trial that flips, then bisection to 20 ps with the kick and 40 ps without it
 * Most cells flip well within 1.5 ns, so the short trial saves the 5 ns one. The bracket is
-* 0.16 ns either side of the trial's crossing time in units of wlw, so bisection needs five
-* steps; a bracket that misses above falls back to the 5 ns cap and stays exact.
+* 0.16 ns either side of the trial's crossing time in units of wlw, and bisection starts at its
+* middle, so four steps narrow it to 20 ps and three to 40 ps (the loop stops under 25 and
+* 45 ps). The figure is the shortest pulse seen to flip the cell, so it is high by up to one
+* step. The top of the bracket is run only when no step flipped; if it does not flip either,
+* the bracket reaches up to the 5 ns cap instead, so a wrong guess costs time, not accuracy.
 foreach kick 1 0
   alterparam assist = $kick
+  let const.res = 2.5e-11 + 2e-11*(1 - $kick)
   let const.result = 5
   let const.t_value = 0
   let const.q_value = 10
@@ -83,10 +88,10 @@ foreach kick 1 0
       let low = 1e-11
     end
     let high = t_value + 1.6e-10
-    let width = high
+    let width = (low + high)/2
     let flips = 0
     let tries = 0
-    while tries lt 20
+    while tries lt 24
       let tries = tries + 1
       alterparam wlw = $&width
       reset
@@ -106,15 +111,15 @@ foreach kick 1 0
         let high = width
         let flips = 1
       else
-        if flips = 0
+        let low = width
+        if low ge high
           let high = 5e-9
         end
-        let low = width
       end
-      if high - low lt 1e-11
-        break
-      end
-      if flips = 0
+      if high - low lt res
+        if flips = 1
+          break
+        end
         let width = high
       else
         let width = (low + high)/2

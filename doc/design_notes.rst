@@ -78,10 +78,10 @@ cap, KLU takes the matrix, and the chain clears in parallel (see the next note).
 was kept only where the access time and the smallest split at SAE moved by less than 2 % at
 tt.
 
-All runs below are the ``access`` deck (an idle cycle and three reads, 42.5 ns) at ss_cold,
-0.90 V, LOWV = 1, with ``.option acct`` added, eight runs side by side on the eight cores.
-CPU is user time. The first block is the macro as it first landed, the second the macro
-with the parallel chain clear.
+All runs below are the ``access`` deck as it then was (an idle cycle and three reads,
+42.5 ns) at ss_cold, 0.90 V, LOWV = 1, with ``.option acct`` added, eight runs side by side
+on the eight cores. CPU is user time. The first block is the macro as it first landed, the
+second the macro with the parallel chain clear.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +185,47 @@ parameter, and a sample takes 15 or 16 transients. On two samples at sf_cold and
 figures agree with the exact fall-back search within 9 ps, under the 10 ps step.
 ``halfsel`` and ``unaccessed`` keep gear and lose only the 10 ps cap (28 s against 37 s and
 113 s against 174 s for their tt runs), with the same flip counts.
+
+Sign-off run over 90 minutes
+----------------------------
+
+*Failed.* The whole ``.ci/run`` with the 60 pattern quarters took about 95 minutes on
+8 cores, over its 90-minute bound. *Cause.* Read from the start and end times of every run
+folder of a local sign-off run (5,981 s for the spec check): the runs took 46,700 CPU-s
+together, and eight workers packed them within 0.2 % of that total over eight. ``pattern``
+took 34,700 s, ``wlcrit`` 6,900 s (46 s a sample), ``access`` 1,540 s, ``halfsel`` 1,440 s,
+``unaccessed`` 700 s, ``offset`` 500 s and ``function`` 400 s. ``energy`` (150 s) and
+``leakage`` (180 s) run last, alone, and left six workers idle for almost three minutes.
+*Fix.* Every bench except ``pattern`` was made cheaper, each with its figures compared
+against the previous deck:
+
+- ``wlcrit`` starts its bisection at the middle of the bracket instead of its top, runs the
+  top only when no step flipped, and stops at 20 ps with the kick and 40 ps without it. The
+  figure is the shortest pulse seen to flip the cell, so it is high by up to one step, 2 %
+  of the 1 ns limit. Two samples take 29 s each against 56 s, at ss_cold and at sf_cold.
+  Sample by sample, the assisted figures moved by 0 and +17 ps at ss_cold and by 0 and
+  +18 ps at sf_cold, and the unassisted ones by +8 and +10 ps and by 0 and +37 ps.
+- ``access`` presets the sense latches to the complement of the first word, as ``pattern``
+  does, and measures the falling edges on the first read and the rising ones on the second,
+  so it needs two reads instead of three. At ss_cold, 0.90 V, 0 C it took 2,319 iterations
+  and 45.4 s against 3,124 and 60.9 s, and the access time moved from 4.9512 to 4.9537 ns; at
+  ss_cold, 1.08 V, 85 C it gives 3.1438 ns against 3.149 ns in the last whole run.
+- ``energy`` and ``leakage`` take the access deck's options (trap, reltol=2e-3, a 1 ns step
+  cap) instead of gear with a 20 ps cap: 64 s against 156 s and 45 s against 186 s. The
+  energy moved from 2.6775 to 2.6853 pJ (+0.3 %) and the standby current from 3,953.6 to
+  3,953.5 nA. Trap with reltol=1e-3 and a 0.1 ns cap gave 2.6772 pJ in 97 s.
+- ``unaccessed`` takes trap with reltol=2e-3: 6.0 s against 9.6 s on a sample at ff_hot,
+  1.32 V, with the same flip count and no cell level moved by 1 uV. ``halfsel`` keeps gear:
+  trap saved 6 % at reltol=1e-3, and at 2e-3 the peak word-line level that sets its
+  butterfly fell by 4 mV.
+
+Replaying the local run's folders with these factors on eight workers in signoff's order
+gives 89.5 minutes for the spec check, against 99.6 minutes replayed unchanged.
+The pattern quarters are unchanged. Two attempts on them gave too little to keep. Ending a
+read at t6 instead of t7 cut the ``access`` deck's iterations by 2 % only, because the chain
+clear and the precharge still follow every access. Newton options (itl4=25, vntol=1e-5 with
+abstol=1e-10) left the iterations within 2 % and the time points and rejections unchanged.
+A pattern access therefore still costs about 24 CPU-s.
 
 Pattern checks found no vector
 ------------------------------

@@ -158,3 +158,23 @@ def test_stopped_cycles_have_no_clock_edge():
     sequence.idle(2, clock=False)
     rises = [time for time, level in sequence.waveform("CLK") if level == 1]
     assert rises and max(rises) < sequence.edge(1)
+
+
+def test_access_edges_follow_the_preset_and_the_words():
+    print("latches preset to 0xFF, word 31 reads 0x00 and word 30 reads 0xFF")
+    deck = macro_decks.access_deck()
+    text = "\n".join(deck)
+    for bit in range(macro_decks.BITS):
+        assert f".ic v(xmem.xbit{bit}.xcol.xsa.qs)={{vdd}} v(xmem.xbit{bit}.xcol.xsa.qr)=0" in text
+    falls = [line for line in deck if line.startswith(".meas tran tfall")]
+    rises = [line for line in deck if line.startswith(".meas tran trise")]
+    assert len(falls) == len(rises) == macro_decks.BITS
+    assert all("td=11.500n" in line and line.endswith("fall=1") for line in falls)
+    assert all("td=21.500n" in line and line.endswith("rise=1") for line in rises)
+
+
+def test_latch_preset_is_the_complement_of_each_bit():
+    print("word 0x01 leaves bit 0 latched low and bit 1 latched high")
+    lines = macro_decks.latch_preset(0x01)
+    assert ".ic v(xmem.xbit0.xcol.xsa.qr)={vdd} v(xmem.xbit0.xcol.xsa.qs)=0" in lines
+    assert ".ic v(xmem.xbit1.xcol.xsa.qs)={vdd} v(xmem.xbit1.xcol.xsa.qr)=0" in lines
