@@ -227,6 +227,15 @@ clear and the precharge still follow every access. Newton options (itl4=25, vnto
 abstol=1e-10) left the iterations within 2 % and the time points and rejections unchanged.
 A pattern access therefore still costs about 24 CPU-s.
 
+The whole ``.ci/run`` on a clean clone with an empty HOME then took 5,258 s (88 minutes) on
+8 cores, with SIGNOFF OPEN and the same verdict on every row as before. The runs took
+41,600 CPU-s: ``pattern`` 33,000 s (7.4 to 11.6 minutes a quarter), ``wlcrit`` 4,270 s
+(21 to 35 s a sample), ``halfsel`` 1,600 s, ``access`` 1,180 s, ``offset`` 470 s,
+``unaccessed`` 450 s, ``function`` 350 s, ``nbl`` 190 s, ``energy`` 62 s and ``leakage``
+43 s. The assisted WL_crit rose from 0.476 to 0.494 ns, within its 20 ps step, and the
+access times moved by under 0.2 %. ``pattern`` now has 16 minutes, a third over its slowest
+quarter.
+
 Pattern checks found no vector
 ------------------------------
 

@@ -66,18 +66,18 @@ means met on the schematic: the rows that the specification judges on the extrac
 | pattern_low: checkerboard and inverse, 0.90 V | 0 bits | 0 bits in 20 quarters | every corner | met |
 | pattern_std: checkerboard and inverse, 1.08 V | 0 bits | 0 bits in 20 quarters | every corner | met |
 | pattern_085: checkerboard and inverse, 0.85 V (stretch) | 0 bits | 0 bits in 20 quarters | every corner | met |
-| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.476 ns | ss_cold | met |
+| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.494 ns | ss_cold | met |
 | wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 4.24 ns | sf_cold | met |
-| wl_crit_ratio (goal) | at most 0.5 | 0.112 | | met |
+| wl_crit_ratio (goal) | at most 0.5 | 0.117 | | met |
 | nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 7.983 to 13.995 % | ff_hot, 1.08 V | open |
 | nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 12.364 to 18.97 % | ff_hot, 1.08 V | met |
 | unaccessed_flips_std, unaccessed_flips_low | 0 cells | 0 cells in 80 runs | ff_hot | met |
 | snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 110.7 mV | fs_hot | met |
 | halfsel_flips | 0 cells | 0 cells in 150 runs | | met |
-| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.149 ns | ss_cold, 85 C | met |
-| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 4.951 ns | ss_cold, 0 C | met |
+| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.144 ns | ss_cold, 85 C | met |
+| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 4.954 ns | ss_cold, 0 C | met |
 | sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 7.38 mV | tt | met |
-| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 2.678 pJ | tt | open |
+| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 2.685 pJ | tt | open |
 | leakage: standby current (stretch) | at most 400 nA | 3,954 nA | ff_hot, 1.32 V | open |
 | model_agreement, logic and flow rows | | not built | | open |
 
@@ -85,10 +85,11 @@ Each pattern point runs as four quarters of 32 accesses: the checkerboard writte
 inverse, read back, then the same for the inverse. A reading quarter counts every wrong Q
 bit, every read whose bit-line split at SAE is under 100 mV or of the wrong sign, and every
 cell that lost its value. The smallest split was 193.6 mV at 0.90 V and 162.9 mV at 0.85 V,
-both at ss_cold. The unassisted WL_crit is 0.32 to 1.01 ns in 147 of the 150 mismatch
+both at ss_cold. The unassisted WL_crit is 0.34 to 1.05 ns in 147 of the 150 mismatch
 samples, but three samples do not flip within 5 ns without the assist and count as 5 ns,
 which sets the mean + 3 sigma figure and so the goal. The assisted WL_crit is 0.22 to
-0.47 ns in every sample.
+0.50 ns in every sample. Each WL_crit is the shortest pulse seen to flip the cell in a
+bisection to 20 ps with the assist and 40 ps without it, so it is high by up to one step.
 
 ## Use
 
@@ -102,12 +103,12 @@ make          # build the control netlist and the decks, then run the typical fu
 make test     # build, unit tests, signoff run on each configuration in signoff/, then the open items
 ```
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores it takes
-about 100 minutes, far over the 30 minutes that the specification aims at. The 60 pattern
-quarters take about three quarters of the CPU time: each is a transistor run of the whole
-macro, about 3,100 PSP devices, for 33 cycles, and takes 8 to 11 minutes. `wlcrit`, with 150
-mismatch samples of a bisection, takes most of the rest. The design notes record the cost
-of each step.
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores it took
+88 minutes in the run above, far over the 30 minutes that the specification aims at. The
+60 pattern quarters take four fifths of the CPU time: each is a transistor run of the whole
+macro, about 3,000 PSP devices, for 33 cycles, and takes 7.4 to 11.6 minutes. `wlcrit`, with
+150 mismatch samples of a bisection, takes most of the rest. The design notes record the
+cost of each bench and step.
 
 ## Layout of the repository
 
