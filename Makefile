@@ -5,14 +5,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRESETS := build/benches/preset_inverse.inc
 
-.PHONY: all build netlists benches test unit signoff pending clean
+.PHONY: all build netlists benches layout rules test unit signoff pending crossings clean
 
 all: build
 	$(SIGNOFF) sim signoff/mausel.toml function --corner tt
 
 include rtl/Makefile.inc
 
-build: rtl netlists benches
+build: rtl netlists benches layout
 
 # Regenerate the typed-out netlists and decks; they are committed, so a diff means a stale copy
 netlists:
@@ -26,10 +26,19 @@ benches: $(PRESETS)
 $(PRESETS): benches/states.py
 	$(PYTHON) benches/states.py build/benches
 
+# Draw the column and its blocks into build/gds
+# (python3 layout/column.py --png doc/column.png redraws the committed picture)
+layout:
+	$(PYTHON) layout/column.py
+
+# Measure LU.b and the wide-metal spacing on the drawn column
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/column.gds column
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build unit signoff pending
+test: build unit rules signoff pending
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -40,6 +49,10 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
+crossings: benches
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

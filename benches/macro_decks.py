@@ -163,25 +163,36 @@ def save_lines(extra=()):
     return [""] + [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
-def function_deck():
+def function_sequence():
     """Walking addresses with distinct bytes, so a stuck or shorted address bit aliases two of them.
 
-    The clock is high for its 1.0 ns minimum only, so the self-timed access must outlast it.
+    Each walking word has a partner that holds its complement and is read just before it, so
+    every bit of Q must toggle and a stale Q never passes. The clock is high for its 1.0 ns
+    minimum only, so the self-timed access must outlast it.
     """
     sequence = Sequence(period=6.0, high=1.0)
     sequence.idle()
     words = [0, 1, 2, 4, 8, 16, 31]
     data = {word: (word * 0x25 + 0x5A) & 0xFF for word in words}
+    partner = {word: word ^ 0b10101 for word in words}
     for word in words:
         sequence.cycle(we=1, address=word, data=data[word])
+        sequence.cycle(we=1, address=partner[word], data=~data[word] & 0xFF)
     sequence.cycle(ce=0, we=1, address=0, data=~data[0] & 0xFF)
     for word in words:
+        sequence.cycle(address=partner[word])
         sequence.cycle(address=word)
     sequence.cycle(ce=0, we=1, address=2, data=~data[2] & 0xFF)
     sequence.cycle(we=1, address=30, data=0x96, reset_at=1.5)
     sequence.idle()
     for word in (0, 2, 31):
+        sequence.cycle(address=partner[word])
         sequence.cycle(address=word)
+    return sequence
+
+
+def function_deck():
+    sequence = function_sequence()
     lines = header("function: walking addresses, CE = 0 cycles, a reset during a write, short CLK high time", "zeros",
                    LONG_OPTIONS)
     lines += drivers(sequence) + save_lines() + read_checks(sequence)
@@ -218,8 +229,8 @@ def cell_checks(kind, at):
             name = f"c{row}x{column}"
             cell = macro_cell(row, column)
             expected = (row + column) % 2 ^ kind
-            lines.append(f".meas tran {name}q find v({cell}.q) at={at:.3f}n")
-            lines.append(f".meas tran {name}b find v({cell}.qb) at={at:.3f}n")
+            lines.append(f".meas tran {name}q find v({cell}q) at={at:.3f}n")
+            lines.append(f".meas tran {name}b find v({cell}qb) at={at:.3f}n")
             lines.append(f".meas tran f{row}x{column} param='{name}q > {name}b ? {1 - expected} : {expected}'")
             terms.append(f"f{row}x{column}")
     return lines, terms
@@ -293,7 +304,7 @@ def pattern_deck():
                    LONG_OPTIONS)
     lines += [".param quarter={part}"] + macro_lines()
     saved = ["v(xmem.sae)"] + [f"v(xmem.xbit{bit}.{line})" for bit in range(BITS) for line in ("rbl", "rblb")]
-    saved += [f"v({macro_cell(row, column)}.{node})" for row in range(16) for column in range(2 * BITS)
+    saved += [f"v({macro_cell(row, column)}{node})" for row in range(16) for column in range(2 * BITS)
               for node in ("q", "qb")]
     lines += save_lines(saved)
     stop = 0.0

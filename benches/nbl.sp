@@ -16,19 +16,32 @@ VD d_in 0 0
 XBD d d_in vdd 0 sg13g2_buf_1
 VLV lowv_in 0 {lowv*vdd}
 XBLV lowv lowv_in vdd 0 sg13g2_buf_1
-VA a_in 0 0
-XBA a a_in vdd 0 sg13g2_buf_1
 
 * timing chain
 XTIM act we preb wlen sae wen nblf done vdd 0 timing
 
 .tran 10p 8n
-.meas tran line_at_nblf find v(xs.xcol.bl) when v(nblf)='vdd/2' rise=1
-.meas tran line_min min v(xs.xcol.bl) from=1n to=7n
-.meas tran line_at_wl_fall find v(xs.xcol.bl) when v(wl0)='vdd/2' fall=1
+.meas tran wl_rise when v(wl0)='vdd/2' rise=1
+.meas tran wl_full when v(wl0)='0.95*vdd' rise=1
+.meas tran wl_fall when v(wl0)='vdd/2' fall=1
+.meas tran plate_fall when v(xs.xcol.xdrv.plate1)='vdd/2' fall=1
+.meas tran clamp_fall when v(xs.xcol.xdrv.clamp)='vdd/2' fall=1
+.meas tran clamp_rise when v(xs.xcol.xdrv.clamp)='vdd/2' rise=1
+.meas tran clamp_at_kick find v(xs.xcol.xdrv.clamp) when v(xs.xcol.xdrv.plate1)='vdd/2' fall=1
+.meas tran line_at_wl_rise find v(xs.bl0) when v(wl0)='vdd/2' rise=1
+.meas tran line_min min v(xs.bl0) from=1n to=7n
+.meas tran neg_min min v(xs.xcol.xdrv.neg) from=1n to=7n
+.meas tran line_at_wl_fall find v(xs.bl0) when v(wl0)='vdd/2' fall=1
 .meas tran cell_q find v(xs.xcol.xpair.xcell0.q) at=7.9n
-.meas tran depth_pct param='-100*line_min/vdd'
-.meas tran level_at_nblf_mv param='1000*line_at_nblf'
-.meas tran level_at_wl_fall_mv param='1000*line_at_wl_fall'
 .meas tran written param='cell_q < vdd/2 ? 1 : 0'
+
+* depth twice: the dip for the ceiling, the level at word-line fall for the floor (0 if unwritten)
+.meas tran depth_pct param='-100*line_min/vdd'
+.meas tran depth_pct param='-100*line_at_wl_fall/vdd*written'
+.meas tran neg_mv param='1000*neg_min'
+.meas tran clamp_at_kick_mv param='1000*clamp_at_kick'
+.meas tran line_at_wl_rise_pct param='100*line_at_wl_rise/vdd'
+.meas tran kick_after_wl_ns param='1e9*(plate_fall - wl_full)'
+.meas tran clamp_open_before_plate_ns param='1e9*(plate_fall - clamp_fall)'
+.meas tran clamp_close_after_wl_ns param='1e9*(clamp_rise - wl_fall)'
 .end

@@ -12,9 +12,11 @@ sense amplifier input offset
 VSUP vdd 0 {vdd}
 
 * precharge and sense enable through kit buffers
+* The judged read holds SAE for 2 ns, because at ss, 0.90 V, a split of a few millivolts takes
+* more than 0.7 ns to resolve and Q was still between the rails.
 VPRE preb_in 0 PWL(0 0 1n 0 1.1n {vdd} 4.0n {vdd} 4.1n 0 5.4n 0 5.5n {vdd})
 XBPRE preb preb_in vdd 0 sg13g2_buf_2
-VSAE sae_in 0 PWL(0 0 3.0n 0 3.1n {vdd} 3.8n {vdd} 3.9n 0 7.5n 0 7.6n {vdd} 8.3n {vdd} 8.4n 0)
+VSAE sae_in 0 PWL(0 0 3.0n 0 3.1n {vdd} 3.8n {vdd} 3.9n 0 7.5n 0 7.6n {vdd} 9.6n {vdd} 9.7n 0)
 XBSAE sae sae_in vdd 0 sg13g2_buf_2
 
 * split sources, one behind each bit line
@@ -73,7 +75,7 @@ while step lt steps
     alterparam drop_blb2 = 0
   end
   reset
-  tran 5p 9.2n
+  tran 5p 9.8n
 
   * judge the first read, then the trial read
   let sae_share = v(sae) / v(vdd)
@@ -86,7 +88,7 @@ while step lt steps
   meas tran sae_time when sae_share=0.5 rise=2
   meas tran split_at_sae find split when sae_share=0.5 rise=2
   meas tran first_q find q_share at=5n
-  meas tran second_q find q_share at=9n
+  meas tran second_q find q_share at=9.5n
   if sae_time lt -50 or split_at_sae lt -50 or first_q lt -50 or second_q lt -50
     let const.failed = 1
   end

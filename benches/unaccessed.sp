@@ -71,6 +71,6 @@ XCQ q 0 cparasitic c=10f
 * the two written cells, for the log
 .meas tran written0 find v(xs.xcol.xpair.xcell0.q) at=19.9n
 .meas tran written1 find v(xs.xpair1.xcell0.q) at=19.9n
-.meas tran line0_min min v(xs.xcol.bl) from=1n to=7n
+.meas tran line0_min min v(xs.bl0) from=1n to=7n
 .meas tran line1_min min v(xs.blb1) from=11n to=17n
 .end

@@ -2,7 +2,7 @@ wlcrit: critical word-line pulse with and without the negative bit-line kick
 .include ../spice/bitslice.sp
 .include slice_fixture.inc
 .include ../build/benches/slice_1.inc
-.param lowv=1 wlw=2n assist=1
+.param lowv=1 wlw=2n assist=1 kickdelay=0.55n
 .option method=trap reltol=1e-3 chgtol=1e-16
 
 VDD vdd 0 {vdd}
@@ -14,8 +14,10 @@ XBWEN wen act_in vdd 0 sg13g2_buf_2
 VWLEN wlen_in 0 PWL(0 0 1.5n 0 1.6n {vdd} {1.6n+wlw} {vdd} {1.7n+wlw} 0)
 XBWLEN wlen wlen_in vdd 0 sg13g2_buf_2
 
-* kick from the same edge as the word line, held 0.6 ns past its fall, none when assist = 0
-VNBLF nblf_in 0 PWL(0 0 1.5n 0 1.6n {assist*vdd} {2.2n+wlw} {assist*vdd} {2.3n+wlw} 0)
+* kick 0.55 ns after the word-line enable, held 0.6 ns past its fall, none when assist = 0
+* The delay puts the plate's fall 0.07 ns after the word line reaches 95 % of VDD at ss_cold,
+* 0.90 V, as the macro's own timing block does there (nbl prints the same lag).
+VNBLF nblf_in 0 PWL(0 0 {1.5n+kickdelay} 0 {1.6n+kickdelay} {assist*vdd} {2.2n+wlw} {assist*vdd} {2.3n+wlw} 0)
 XBNBLF nblf nblf_in vdd 0 sg13g2_buf_2
 
 * static inputs
@@ -49,6 +51,10 @@ let look = 0
 let res = 0
 let q_value = 0
 let t_value = 0
+let full = 0
+let wl_rise_ns = 0
+let plate_fall_ns = 0
+let kick_after_wl_ns = 0
 
 * trials of 1.5 ns and then the 5 ns cap, a bracket just around the crossing time of the first
 * trial that flips, then bisection to 20 ps with the kick and 40 ps without it
@@ -78,6 +84,14 @@ foreach kick 1 0
         meas tran t_rise when v(wl0)=$&const.half rise=1
         meas tran t_cross when v(xs.xcol.xpair.xcell0.q)=v(xs.xcol.xpair.xcell0.qb) cross=1
         let const.t_value = t_cross - t_rise
+        if $kick = 1
+          let const.full = 0.95*v(vdd)[0]
+          meas tran t_full when v(wl0)=$&const.full rise=1
+          meas tran t_plate when v(xs.xcol.xdrv.plate1)=$&const.half fall=1
+          let const.wl_rise_ns = t_rise*1e9
+          let const.plate_fall_ns = t_plate*1e9
+          let const.kick_after_wl_ns = (t_plate - t_full)*1e9
+        end
       end
       destroy all
     end
@@ -102,7 +116,7 @@ foreach kick 1 0
       let const.q_value = q_try
       if q_try lt const.half
         meas tran wl_width trig v(wl0) val=$&const.half rise=1 targ v(wl0) val=$&const.half fall=1
-        meas tran line_fall find v(xs.xcol.bl) when v(wl0)=$&const.half fall=1
+        meas tran line_fall find v(xs.bl0) when v(wl0)=$&const.half fall=1
         let const.result = wl_width*1e9
         let const.line_mv = line_fall*1000
       end
@@ -135,6 +149,6 @@ foreach kick 1 0
     let off_cross_ns = t_value*1e9
   end
 end
-print on_ns off_ns level_mv on_cross_ns off_cross_ns
+print on_ns off_ns level_mv on_cross_ns off_cross_ns wl_rise_ns plate_fall_ns kick_after_wl_ns
 .endc
 .end

@@ -285,6 +285,111 @@ chain clears in about 0.9 ns at ss_cold, 0.90 V. On the ``access`` deck this cut
 iterations by 5.5 % and added 0.11 ns to the access time, since the pull-ups load the
 middle nodes.
 
+Kick after the cell had flipped
+-------------------------------
+
+*Failed.* Once the slice benches drove the word line through the macro's own decoder, the
+``nbl`` run at ss_cold, 0.90 V, put the plate's fall 0.35 ns after the word line reached
+95 % of VDD, and the nominal cell had flipped before the kick arrived. *Cause.* The replica
+path (four stages into a 20 fF dummy word line, then the NAND, the clamp, fire and plate
+stages) was three stages and a heavy load longer than the decoder path. *Fix.* The replica
+keeps four light stages and drives a 12 fF load. A first try with two stages put the plate
+0.37 ns before the word line, while the line was still discharging, and the kick was spent
+on that (1.4 % depth at ss_cold, 0.90 V). With the final sizes, ``signoff sim`` runs of
+``nbl`` give the plate's fall from 0.06 ns before to 0.12 ns after the word line reaches
+95 % of VDD over the five corners and both ranges, and the line is within 1 % of VSS when
+the word line rises. ``wlcrit`` fires its kick 0.55 ns after the word-line enable, which
+gives the same lag (+0.07 ns) at ss_cold, 0.90 V.
+
+Kick drained before the word line fell
+--------------------------------------
+
+*Failed.* With ``nbl`` judging the floor on the line level at word-line fall, the level was
+0.3 % of VDD at ss_cold, 0.90 V, against a 17 % dip. *Cause.* Two things. The clamp closed
+0.25 ns before the word line fell, because the decoder adds six stages to the word line's
+fall and only three to the clamp's. And the written cell drains the floating node through
+its pass gate and pull-down for as long as the word line is high: at ss_cold, 0.90 V, the
+line rose from -152 to -105 mV in the first nanosecond. *Attempts.*
+
+#. The NOR gates that drive the pull-downs were returned to NEG instead of VSS, so the idle
+   pull-down sees no gate drive. The level at word-line fall stayed at 53 % of the dip at
+   ss_cold, 0.90 V, so the change was withdrawn.
+#. The clamp inverter was returned to NEG as well. It dumped the clamp gate's charge into
+   NEG as the kick started, and the depth fell to 1.4 to 6.7 %. Withdrawn.
+#. The write word line now ends at t4 like the read one, a unit earlier, and NBLF lasts to
+   t6, so the clamp closes 0.28 to 0.45 ns after the word line falls. C1, C2 and the ballast
+   were scaled up together, to about 245 fF on the floating node, so that the cell's current
+   moves the level less. This is the fix.
+
+With C1 of 4.4 um, C2 of 2.67 um and a 9.3 um ballast, ``signoff sim`` runs of ``nbl`` at
+the ten corner points of each range (schematic) give 10.52 to 12.89 % in the standard range
+and 14.32 to 18.05 % in the low range, each value being either the dip or the level at
+word-line fall. Each end has more than one point of margin.
+
+Standard-range write lost under mismatch at 1.32 V
+--------------------------------------------------
+
+*Failed.* The new project row ``nbl_written_std`` (30 samples at ff_hot and at sf_cold,
+1.32 V, LOWV = 0) found one sample at ff_hot that was not written with C1 at 4.2 um. The
+line reached -133 mV and the cell never began to flip. *Cause.* A strong pull-up against a
+weak pass gate, with the standard range's shallow kick and the short word line of the fast
+corner. A longer write word line (t1 to t5) did not write it either. *Fix.* C1 of 4.4 um
+raises the standard range's kick by about a point. With C1 of 4.35 um one sf_cold sample
+still failed. With 4.4 um all 60 samples are written, and the highest standard-range depth
+is 12.89 % at ss_cold, 1.08 V.
+
+Precharge against the write driver
+----------------------------------
+
+*Failed.* At the end of a write the precharge turned on while WEN still held the line at
+VSS, about 0.2 pJ a write. *Cause.* PREB followed ACT, and WEN falls four stages later.
+*Fix.* PREB is now NOR(ACT, WEN) inverted, so the precharge waits for the write driver, and
+the driver enable takes ACT through three light inverters of its own. The busy flag, which
+is PREB, is held as long.
+
+Drawn column slower than its schematic
+--------------------------------------
+
+*Failed.* With the extracted column in place of its schematic in ``signoff/mausel.toml``,
+``signoff sim`` runs gave an access of 6.20 ns at ss_cold, 0.90 V, 0 C, against 4.93 ns on
+the schematic, and a standard-range depth about 1.3 points lower (9.38 to 9.45 % at ff_hot,
+1.32 V, and 11.47 to 11.74 % at ss_cold, 1.08 V). The low range gave 16.03 to 16.23 % at
+ss_cold, 0.90 V. *Cause.* The read lines run down past the write driver on Metal4 and carry
+9.6 and 10.0 fF of wire, where the schematic slice has 3 fF. The drawn sense amplifier
+carries 67 fF of wiring of its own. NEG carries 9.3 fF of wire, which dilutes the kick.
+*Status.* The extracted column is not yet in place for the macro's rows. C1 must be
+re-centred on the extracted node, and the write driver redrawn for it. A first try with C1
+of 4.75 um broke the assembly's VDD joint, because the driver grew taller. The sense
+amplifier's routing is the first place to look for the lost access time.
+
+Offset bench unsettled at ss, 0.90 V
+------------------------------------
+
+*Failed.* In the first ``make crossings`` run, ``offset`` gave -13.62 mV with no mismatch at
+ss_cold, 0.90 V, and -13.34 mV with the passives at bcs, against -0.04 mV at every other
+case. *Cause.* The bench held SAE for 0.7 ns and read Q at 9 ns. At ss, 0.90 V, a split of
+a few millivolts had not resolved by then, and the trial reads left Q between the rails.
+*Fix.* The judged read holds SAE for 2 ns and reads Q at 9.5 ns. The same case then gives
+-2.39 mV, tt gives -0.039 mV as before, and all 35 crossing cases pass
+(``doc/crossings.rst``).
+
+Assist no longer halves WL_crit
+-------------------------------
+
+*Failed.* With ``wlcrit`` writing through the macro's decoder and firing its kick with the
+macro's lag, the goal wl_crit_ratio reads 0.805 against 0.5: in ``signoff sim`` runs of 30
+samples at each of the five corners, 0.90 V, the assisted WL_crit (mean + 3 sigma) is 0.41 to
+0.56 ns and the unassisted one 0.44 to 0.70 ns, both worst at sf_cold. *Cause.* The kick now
+arrives as the word line reaches VDD, and a cell that flips within half a nanosecond has
+mostly flipped by then, so the kick shortens the pulse by only 0.04 to 0.14 ns. The earlier
+figure of 0.117 came from a kick that fell before the word line rose, and from three samples
+that never flipped without the assist. Adding the decoder to the slice benches changed the
+order of the devices and with it signoff's mismatch draws, and in the new draws every
+sample flips unassisted within 0.7 ns. *Status.* Open. The kick's timing is set by the
+macro's write, where it holds the written cell through the rest of a long word line; the
+assist helps a short pulse only if the plate falls before the word line rises, which the
+``nbl`` floor forbids because the line must reach VSS first.
+
 Energy over the limit
 ---------------------
 
@@ -302,6 +407,22 @@ chain clear and the clock buffer) raised the figure to 2.678 pJ in the CI run: c
 0.665 pJ, timing 0.423 pJ, decoder 0.169 pJ and bit slices 1.421 pJ. The bit slices draw
 1.90 pJ in the write cycle and 0.94 pJ in the read cycle. Which change costs what has not
 been separated yet.
+
+*Attempts* (``signoff sim signoff/mausel.toml energy --corner tt``, schematic):
+
+#. The precharge waits for the write driver and the write word line ends at t4: 2.278 pJ.
+#. The eight data flip-flops are clocked by a second clock gate on writes only, and each
+   group of eight flip-flops has a buf_2: 2.166 pJ (control 0.568, timing 0.378, decoder
+   0.170, bit slices 1.050 pJ), with C1 at 4.2 um and 9 fF of bit-line wire. With the final
+   C1 of 4.4 um and the 11 fF of wire that Magic extracts on the drawn pair, the figure is
+   2.204 pJ (control 0.570, timing 0.379, decoder 0.169, bit slices 1.086 pJ).
+#. A probe of the read at tt, 1.2 V, shows where the rest goes. The read word line stays
+   open about 0.55 ns, and the unselected column's line falls to 0.41 V and the selected
+   one's to 0.59 V, far beyond the 100 mV that the sense amplifier needs. The chain is timed
+   for ss_cold, 0.90 V, so at tt every one of the 16 columns swings five times too far.
+
+*Status.* Unmet at 2.204 pJ. The next step is a replica bit line that stops the word line
+and fires SAE once a fixed split is reached, so the swing stops growing with the corner.
 
 Standby current over the stretch limit
 --------------------------------------

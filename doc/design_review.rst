@@ -164,56 +164,73 @@ on the pattern deck. Rows marked "open" are not fixed yet.
      - serious
      - ``pattern`` reads in the order 0, 1, 3, 2, 4, 5, 7, 6, and so on, so each read
        expects the complement of the one before, and its first read finds the sense latches
-       preset to the complement. The split's sign is compared with the expected bit. The
-       read order of ``function`` is not changed yet.
-     - unit tests ``test_pattern_reads_alternate`` and
-       ``test_split_is_judged_with_the_sign_of_the_expected_bit``; the pattern rows.
-       ``function``: open
+       preset to the complement. The split's sign is compared with the expected bit.
+       ``function`` writes each walking word's complement to a partner address and reads the
+       partner just before the word.
+     - unit tests ``test_pattern_reads_alternate``,
+       ``test_split_is_judged_with_the_sign_of_the_expected_bit`` and
+       ``test_function_reads_follow_their_complement``; rows function_tt and pattern
    * - 13
      - ``nbl`` judges both bounds on the brief dip, so a lost write passes.
      - serious
-     - open
-     - open
+     - ``nbl`` prints ``depth_pct`` twice, the dip and the level at word-line fall (0 when the
+       cell was not written), and prints NEG, the clamp gate at the kick, the kick's lag
+       behind the word line and the clamp's close after its fall.
+     - rows nbl_depth_std and nbl_depth_low
    * - 14
      - The precharge turns on while the write driver still holds the line, about 0.2 pJ a
        write.
      - serious
-     - open
-     - open
+     - PREB is NOR(ACT, WEN) inverted, so the precharge waits for the driver. With the data
+       registers gated on reads the energy fell from 2.685 to 2.204 pJ, still over 2 pJ.
+     - row energy (pending, with three recorded attempts in the design notes)
    * - 15
      - The kick sits at the top of both windows, and the flipping cell drains it.
      - serious
-     - open
-     - open
+     - C1, C2 and the ballast scaled up to about 245 fF on the floating node, the write word
+       line ending at t4 and the clamp closing after the word line falls. The windows hold
+       10.52 to 12.89 % and 14.32 to 18.05 %, each end with more than a point of margin.
+     - rows nbl_depth_std and nbl_depth_low at every corner
    * - 16
      - ``wlcrit`` fires NBLF from a kit buffer, earlier and sharper than the macro's replica.
      - serious
-     - open
-     - open
+     - ``wlcrit`` now writes through the macro's decoder and word-line driver, and its kick
+       comes 0.55 ns after the word-line enable, the macro's own lag at ss_cold, 0.90 V. It
+       prints the word line's and the plate's 50 % times. The kick still comes from a kit
+       buffer and not from the timing block, because the unassisted search needs pulses up to
+       5 ns, longer than the chain gives.
+     - rows wl_crit and wl_crit_off; the timing block in ``wlcrit``: open
    * - 17
      - The standard range's write is never run under mismatch.
      - moderate
-     - open
-     - open
+     - Project row nbl_written_std: 30 samples at ff_hot and at sf_cold, 1.32 V, LOWV = 0. It
+       found a lost write with C1 of 4.2 um, mended by C1 of 4.4 um.
+     - row nbl_written_std
    * - 18
      - A 14 % kick at 1.32 V puts about 1.5 V across the write pass devices.
      - moderate
-     - open
+     - Not changed. The standard range reaches 12.5 % at 1.32 V, about 1.49 V from gate to
+       source on the write pass device.
      - open
    * - 19
      - The unaccessed-cell rows run at ff_hot, the shallowest kick.
      - moderate
-     - open
-     - open
+     - Project rows unaccessed_flips_std_fs and unaccessed_flips_low_fs at fs_hot, where the
+       MIM corner gives the deepest kick, both ranges, 20 samples each.
+     - rows unaccessed_flips_std_fs and unaccessed_flips_low_fs
    * - 20
      - Rows judged extracted read "met" while they run on the schematic, and some comments
        give figures that the sizes do not.
      - moderate
-     - The README says "met on the schematic" for every row. The comments are not recomputed
-       yet.
-     - README; comments: open
+     - The README says "met on the schematic" for every row. The comments of the three
+       capacitors and of the timing devices changed here give figures from the runs in the
+       design notes. The other comments are not recomputed.
+     - README; the other comments: open
    * - 21
      - In the macro's order the kick comes late, after the nominal cell has flipped.
      - serious
-     - open
-     - open
+     - The replica of the decoder path is lighter (four small stages and 12 fF). The plate
+       now falls within 0.06 ns before to 0.12 ns after the word line reaches 95 % of VDD, and
+       the line is within 1 % of VSS when the word line rises.
+     - ``nbl`` prints ``kick_after_wl_ns`` and ``line_at_wl_rise_pct``; rows nbl_depth_std,
+       nbl_depth_low and wl_crit

@@ -20,6 +20,9 @@ module mausel_ctrl (
     logic gate;
     logic gclk_gate;
     logic gclk;
+    logic data_gate;
+    logic dclk_gate;
+    logic dclk;
     logic act_clear;
     logic reg_reset;
 
@@ -34,11 +37,26 @@ module mausel_ctrl (
     );
 
     // Buffer the gated clock
-    // The clock gate alone reached only 0.67 V on the sixteen flip-flops before a 1.0 ns CLK
-    // pulse ended at ss, 0.85 V, 0 C, and no access started.
-    sg13g2_buf_4 clock_buffer (
+    // The clock gate alone reached only 0.67 V on sixteen flip-flops before a 1.0 ns CLK
+    // pulse ended at ss, 0.85 V, 0 C, and no access started. A buf_2 serves each group of eight.
+    sg13g2_buf_2 clock_buffer (
         .X(gclk),
         .A(gclk_gate)
+    );
+
+    // Gate the data clock on writes only
+    // Reads never use D_Q, so its eight flip-flops stay unclocked and keep the last written byte.
+    assign data_gate = CE & RST_N & WE;
+
+    sg13g2_lgcp_1 data_clock_gate (
+        .GCLK(dclk_gate),
+        .CLK (CLK),
+        .GATE(data_gate)
+    );
+
+    sg13g2_buf_2 data_clock_buffer (
+        .X(dclk),
+        .A(dclk_gate)
     );
 
     // Hold reset off during an access
@@ -58,14 +76,17 @@ module mausel_ctrl (
         if (reg_reset) begin
             WE_Q   <= 1'b0;
             A_Q    <= '0;
-            D_Q    <= '0;
             LOWV_Q <= 1'b0;
         end else begin
             WE_Q   <= WE;
             A_Q    <= A;
-            D_Q    <= D;
             LOWV_Q <= LOWV;
         end
+    end
+
+    always_ff @(posedge dclk or posedge reg_reset) begin
+        if (reg_reset) D_Q <= '0;
+        else D_Q <= D;
     end
 
 endmodule

@@ -47,15 +47,19 @@ XCL7 m7 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XWBP web WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XWBN web WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* precharge off for the whole access, also the busy flag for the registers
-XPR1P preb1 ACT VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ fanout of four into the output stage
+* precharge off for the whole access and until the write driver lets go, also the busy flag
+XPR1P preb1 ACT pr1 VDD sg13_lv_pmos w=2.4u l=0.13u $ NOR(ACT, WEN), series pair at twice the single width
+XPR1Q pr1 WEN VDD VDD sg13_lv_pmos w=2.4u l=0.13u
 XPR1N preb1 ACT VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XPR1M preb1 WEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XPR2P PREB preb1 VDD VDD sg13_lv_pmos w=3u l=0.13u $ 16 precharge blocks and the decoder, about 60 fF
 XPR2N PREB preb1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * driver enable three light stages behind ACT, so that WE has settled
-XPR3P acta preb1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XPR3N acta preb1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPR3P actb ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPR3N actb ACT VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPR5P acta actb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPR5N acta actb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XPR4P prebn acta VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XPR4N prebn acta VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XWE1 wen1 prebn VDD VDD sg13_lv_pmos w=1u l=0.13u $ NOR(prebn, web), series pair
@@ -67,17 +71,13 @@ XWE6 wen0b wen0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XWE7 WEN wen0b VDD VDD sg13_lv_pmos w=2u l=0.13u $ 8 write drivers and the write mux decode
 XWE8 WEN wen0b VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* word line from t1 to t5 for a write, t1 to t4 for a read
-XRX1 rdx web VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ rdx = NAND(web, t4)
-XRX2 rdx t4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRX3 rdx web rdx1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XRX4 rdx1 t4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XWL1 wlenb t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t1, m6, rdx)
-XWL2 wlenb m6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XWL3 wlenb rdx VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XWL4 wlenb t1 wl1 VSS sg13_lv_nmos w=0.45u l=0.13u
-XWL5 wl1 m6 wl2 VSS sg13_lv_nmos w=0.45u l=0.13u
-XWL6 wl2 rdx VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+* word line from t1 to t4 for a read and a write
+XRX1 rdx t4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ fast inverse of t4, the slow m5 would add half a unit
+XRX2 rdx t4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XWL1 wlenb t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t1, rdx)
+XWL2 wlenb rdx VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWL4 wlenb t1 wl1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XWL6 wl1 rdx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XWL7 WLEN wlenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ four predecoder gates
 XWL8 WLEN wlenb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
@@ -93,22 +93,20 @@ XSA6 sae0b sae0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XSA7 SAE sae0b VDD VDD sg13_lv_pmos w=2u l=0.13u $ 8 sense amplifier tails
 XSA8 SAE sae0b VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* replica of the decoder path and a dummy word line
-* The kick must start with the word line, so t1 passes through four stages sized as the
-* predecoder, row gate and driver, and the last one drives a word line's worth of wire.
+* kick start, a light copy of the decoder path
+* Four stages and a quarter of a word line's load put the plate's fall, after the write
+* driver's clamp, fire and plate stages, where the word line reaches VDD.
 XRP1P r1 t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRP1N r1 t1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRP2P r2 r1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-XRP2N r2 r1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-XRP3P r3 r2 VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XRP3N r3 r2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XRP4P t1r r3 VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as a word-line driver
-XRP4N t1r r3 VSS VSS sg13_lv_nmos w=1u l=0.13u
-XRPW t1r VSS cparasitic c=20f $ 16 cells of access gates and the word-line wire
-XRPL1 r1 VSS cparasitic c=4f $ four row gates
-XRPL2 r2 VSS cparasitic c=2f
+XRP2P r2 r1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRP2N r2 r1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRP3P r3 r2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRP3N r3 r2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRP4P t1r r3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XRP4N t1r r3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XRPW t1r VSS cparasitic c=12f $ a quarter of a word line, sets the kick's lag
 
-* kick from the replica word line to t6 on a write, so the clamp closes after the word line falls
+* kick from t1r to t6 on a write, so the clamp closes after the word line falls
 XNB1 nblfb t1r VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t1r, m7, WE)
 XNB2 nblfb m7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNB3 nblfb WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u

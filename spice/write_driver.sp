@@ -37,7 +37,9 @@ XP2N1 plate2 fire p2mid VSS sg13_lv_nmos w=2u l=0.13u $ series pair, twice the s
 XP2N2 p2mid LOWV VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * coupling and ballast capacitors
-XC1 neg plate1 cap_cmim w=2.66u l=2.66u $ 11 % of the floating node, standard range kick
-XC2 neg plate2 cap_cmim w=1.7u l=1.7u $ extra 5 %, above the smallest MIM
-XCB neg VSS cap_cmim w=5u l=5u $ ballast, lets C2 exceed the smallest MIM and stores charge for the pull-up drain
+* The written cell drains the kick through its pass gate and pull-down for as long as the word
+* line stays high, so the node is made large against that current and the kick scaled with it.
+XC1 neg plate1 cap_cmim w=4.4u l=4.4u $ 29 fF, about 12 % of the 245 fF node, the standard range kick
+XC2 neg plate2 cap_cmim w=2.67u l=2.67u $ 11 fF, the low range's extra 5 %
+XCB neg VSS cap_cmim w=9.3u l=9.3u $ 130 fF ballast, holds the level at word-line fall within a tenth of the dip against the written cell's drain
 .ends write_driver

@@ -105,6 +105,19 @@ def test_pattern_reads_alternate():
         assert all(a ^ b == 0xFF for a, b in zip(words, words[1:]))
 
 
+def test_function_reads_follow_their_complement():
+    print("every walking word is read just after a word that holds its complement")
+    reads = macro_decks.function_sequence().reads
+    walking = [0, 1, 2, 4, 8, 16, 31]
+    checked = [position for position, (_, address, _) in enumerate(reads) if address in walking]
+    assert len(checked) == 10
+    for position in checked:
+        assert position > 0
+        assert reads[position][2] ^ reads[position - 1][2] == 0xFF
+    first_bytes = {address: word for _, address, word in reads[:14] if address in walking}
+    assert len(set(first_bytes.values())) == len(walking)
+
+
 def test_pattern_quarters_follow_the_lock():
     print("quarters 1 and 3 write over the other kind, 2 and 4 read their preset")
     cells = {}

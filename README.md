@@ -7,9 +7,10 @@ range (1.08 to 1.32 V, LOWV = 0) and the low range (0.90 to 1.08 V, LOWV = 1), b
 cap_cmim capacitor kicks it below VSS, which shortens the word-line pulse that flips the cell.
 LOWV adds a second capacitor for a deeper kick in the low range.
 
-This is the first cut: every analog block is a transistor circuit, the control logic is the
-kit's standard cells, and the whole macro writes and reads the checkerboard and its inverse at
-every corner on the schematic. Nothing is drawn yet.
+Every analog block is a transistor circuit, the control logic is the kit's standard cells, and
+the whole macro writes and reads the checkerboard and its inverse at every corner on the
+schematic. One column (16 bitcells, precharge, mux leg, write driver and sense amplifier) is
+drawn and passes DRC and LVS. The macro's rows still run on the schematic column.
 
 ## Block diagram
 
@@ -91,6 +92,31 @@ which sets the mean + 3 sigma figure and so the goal. The assisted WL_crit is 0.
 0.50 ns in every sample. Each WL_crit is the shortest pulse seen to flip the cell in a
 bisection to 20 ps with the assist and 40 ps without it, so it is high by up to one step.
 
+## Layout
+
+The column is drawn by `layout/column.py` with gdstk from three parts: the pair of 16
+bitcells with its ties, precharge and mux leg (`layout/colpair.py`, polygons), and the write
+driver and sense amplifier (`layout/periphery.py`, the kit's MOS and cap_cmim PCells). The
+sense amplifier sits at the bottom, the write driver above it with its three MIM capacitors
+over its transistors, and the pair on top. `signoff run signoff/column.toml` judges DRC (the
+kit's KLayout deck), LVS, the extracted netlist and a read of the column alone.
+
+| Cell | Size | Area (signoff) | Wiring (Magic) |
+|---|---|---|---|
+| bitcell (pitch) | 2.89 x 1.88 um | 5.43 um2 | |
+| colpair | 2.89 x 37.27 um | 118.5 um2 | 57.7 fF |
+| write_driver | 11.34 x 16.69 um | 189.4 um2 | 69.0 fF |
+| sense_amp | 11.52 x 18.74 um | 215.9 um2 | 67.1 fF |
+| column | 11.52 x 72.71 um | 848.2 um2 | 205.5 fF |
+
+Each bit line carries 10.9 fF (BL) and 10.6 fF (BLB) of extracted wire, which the schematic
+bit slice models as 11 fF. The read lines pass the write driver on Metal4 and carry 9.6 and
+10.0 fF. In that same `signoff run`, the column's read split after a 1.5 ns word-line pulse
+is 167.4 mV at its slowest corner. `layout/rules.py` measures LU.b and the wide-metal spacing
+rules on the column in `make test`.
+
+![Column layout](doc/column.png)
+
 ## Use
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Yosys, Python 3 with pytest, and
@@ -100,8 +126,13 @@ line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on th
 
 ```
 make          # build the control netlist and the decks, then run the typical function bench
-make test     # build, unit tests, signoff run on each configuration in signoff/, then the open items
+make test     # build, draw the column, unit tests, the layout rule script, signoff run on each
+              # configuration in signoff/, then the open items
+make crossings  # each block's shortest bench at the crossing corners, writes doc/crossings.rst
 ```
+
+You also need KLayout with its Python module (for the kit's PCells and DRC deck), Magic and
+Netgen, and gdstk, which `.ci/run` installs from PyPI.
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores it took
 88 minutes in the run above, far over the 30 minutes that the specification aims at. The
@@ -118,5 +149,6 @@ cost of each bench and step.
 | `rtl/` | `mausel_ctrl.sv`, its Yosys script and the converter to a SPICE netlist of kit cells |
 | `sizing/` | gm/ID, delay and bitcell sizing scripts |
 | `benches/` | ngspice testbenches; the macro decks are typed out by `macro_decks.py`, the cell presets by `states.py` |
-| `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `layout/` | gdstk scripts that draw the column, and the LU.b and wide-metal rule script |
+| `signoff/` | The configurations, the locked limits and the pending list; `signoff/crossings/` holds the crossing corners for `make crossings` |
+| `doc/` | Design review table, design notes, crossing runs and the layout picture |
