@@ -59,7 +59,8 @@ All figures below are from the schematic (transistors with estimated wire loads)
 signoff's fixed mismatch seeds. Its verdict is SIGNOFF OPEN, and every row not met stands in
 `signoff/pending`. The worst point is the corner and supply where the figure sits. "Met"
 means met on the schematic: the rows that the specification judges on the extracted column
-(pattern, access and offset) wait for the drawn column.
+(pattern, access and offset) still run on the schematic column, because the drawn column
+(see Layout) is not yet in place in `signoff/mausel.toml`.
 
 | Row | Limit | Figure (schematic) | Worst point | State |
 |---|---|---|---|---|
