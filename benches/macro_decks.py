@@ -335,7 +335,7 @@ def latch_preset(first):
     lines = ["* sense latches hold the complement of the first word read"]
     for bit in range(BITS):
         high, low = ("qr", "qs") if first >> bit & 1 else ("qs", "qr")
-        lines.append(f".ic v(xmem.xbit{bit}.xcol.xsa.{high})={{vdd}} v(xmem.xbit{bit}.xcol.xsa.{low})=0")
+        lines.append(f".ic v(xmem.xbit{bit}.xcol.xsa_{high})={{vdd}} v(xmem.xbit{bit}.xcol.xsa_{low})=0")
     return lines
 
 

@@ -24,15 +24,15 @@ XTIM act we preb wlen sae wen nblf done vdd 0 timing
 .meas tran wl_rise when v(wl0)='vdd/2' rise=1
 .meas tran wl_full when v(wl0)='0.95*vdd' rise=1
 .meas tran wl_fall when v(wl0)='vdd/2' fall=1
-.meas tran plate_fall when v(xs.xcol.xdrv.plate1)='vdd/2' fall=1
-.meas tran clamp_fall when v(xs.xcol.xdrv.clamp)='vdd/2' fall=1
-.meas tran clamp_rise when v(xs.xcol.xdrv.clamp)='vdd/2' rise=1
-.meas tran clamp_at_kick find v(xs.xcol.xdrv.clamp) when v(xs.xcol.xdrv.plate1)='vdd/2' fall=1
+.meas tran plate_fall when v(xs.xcol.xdrv_plate1)='vdd/2' fall=1
+.meas tran clamp_fall when v(xs.xcol.xdrv_clamp)='vdd/2' fall=1
+.meas tran clamp_rise when v(xs.xcol.xdrv_clamp)='vdd/2' rise=1
+.meas tran clamp_at_kick find v(xs.xcol.xdrv_clamp) when v(xs.xcol.xdrv_plate1)='vdd/2' fall=1
 .meas tran line_at_wl_rise find v(xs.bl0) when v(wl0)='vdd/2' rise=1
 .meas tran line_min min v(xs.bl0) from=1n to=7n
-.meas tran neg_min min v(xs.xcol.xdrv.neg) from=1n to=7n
+.meas tran neg_min min v(xs.xcol.xdrv_neg) from=1n to=7n
 .meas tran line_at_wl_fall find v(xs.bl0) when v(wl0)='vdd/2' fall=1
-.meas tran cell_q find v(xs.xcol.xpair.xcell0.q) at=7.9n
+.meas tran cell_q find v(xs.xcol.xpair_xcell0_q) at=7.9n
 .meas tran written param='cell_q < vdd/2 ? 1 : 0'
 
 * depth twice: the dip for the ceiling, the level at word-line fall for the floor (0 if unwritten)

@@ -9,9 +9,13 @@ BITS = 8
 
 
 def cell_prefix(row, leg):
-    """Node-name prefix of a cell inside a bit slice, to which q or qb is appended."""
+    """Node-name prefix of a cell inside a bit slice, to which q or qb is appended.
+
+    Leg 0 sits in the column, which the benches run as its extracted netlist: that netlist is
+    flat, so the schematic's xpair/xcell0/q is the net xpair_xcell0_q inside xcol.
+    """
     if leg == 0:
-        return f"xcol.xpair.xcell{row}."
+        return f"xcol.xpair_xcell{row}_"
     return f"xpair1.xcell{row}."
 
 

@@ -36,40 +36,40 @@ XCQ q 0 cparasitic c=10f
 .tran 10p 20n 0 0.2n
 
 * unaccessed cells: leg 0 keeps 1 through the first write, leg 1 keeps 0 through the second
-.meas tran a1 find v(xs.xcol.xpair.xcell1.q) at=19.9n
+.meas tran a1 find v(xs.xcol.xpair_xcell1_q) at=19.9n
 .meas tran b1 find v(xs.xpair1.xcell1.q) at=19.9n
-.meas tran a2 find v(xs.xcol.xpair.xcell2.q) at=19.9n
+.meas tran a2 find v(xs.xcol.xpair_xcell2_q) at=19.9n
 .meas tran b2 find v(xs.xpair1.xcell2.q) at=19.9n
-.meas tran a3 find v(xs.xcol.xpair.xcell3.q) at=19.9n
+.meas tran a3 find v(xs.xcol.xpair_xcell3_q) at=19.9n
 .meas tran b3 find v(xs.xpair1.xcell3.q) at=19.9n
-.meas tran a4 find v(xs.xcol.xpair.xcell4.q) at=19.9n
+.meas tran a4 find v(xs.xcol.xpair_xcell4_q) at=19.9n
 .meas tran b4 find v(xs.xpair1.xcell4.q) at=19.9n
-.meas tran a5 find v(xs.xcol.xpair.xcell5.q) at=19.9n
+.meas tran a5 find v(xs.xcol.xpair_xcell5_q) at=19.9n
 .meas tran b5 find v(xs.xpair1.xcell5.q) at=19.9n
-.meas tran a6 find v(xs.xcol.xpair.xcell6.q) at=19.9n
+.meas tran a6 find v(xs.xcol.xpair_xcell6_q) at=19.9n
 .meas tran b6 find v(xs.xpair1.xcell6.q) at=19.9n
-.meas tran a7 find v(xs.xcol.xpair.xcell7.q) at=19.9n
+.meas tran a7 find v(xs.xcol.xpair_xcell7_q) at=19.9n
 .meas tran b7 find v(xs.xpair1.xcell7.q) at=19.9n
-.meas tran a8 find v(xs.xcol.xpair.xcell8.q) at=19.9n
+.meas tran a8 find v(xs.xcol.xpair_xcell8_q) at=19.9n
 .meas tran b8 find v(xs.xpair1.xcell8.q) at=19.9n
-.meas tran a9 find v(xs.xcol.xpair.xcell9.q) at=19.9n
+.meas tran a9 find v(xs.xcol.xpair_xcell9_q) at=19.9n
 .meas tran b9 find v(xs.xpair1.xcell9.q) at=19.9n
-.meas tran a10 find v(xs.xcol.xpair.xcell10.q) at=19.9n
+.meas tran a10 find v(xs.xcol.xpair_xcell10_q) at=19.9n
 .meas tran b10 find v(xs.xpair1.xcell10.q) at=19.9n
-.meas tran a11 find v(xs.xcol.xpair.xcell11.q) at=19.9n
+.meas tran a11 find v(xs.xcol.xpair_xcell11_q) at=19.9n
 .meas tran b11 find v(xs.xpair1.xcell11.q) at=19.9n
-.meas tran a12 find v(xs.xcol.xpair.xcell12.q) at=19.9n
+.meas tran a12 find v(xs.xcol.xpair_xcell12_q) at=19.9n
 .meas tran b12 find v(xs.xpair1.xcell12.q) at=19.9n
-.meas tran a13 find v(xs.xcol.xpair.xcell13.q) at=19.9n
+.meas tran a13 find v(xs.xcol.xpair_xcell13_q) at=19.9n
 .meas tran b13 find v(xs.xpair1.xcell13.q) at=19.9n
-.meas tran a14 find v(xs.xcol.xpair.xcell14.q) at=19.9n
+.meas tran a14 find v(xs.xcol.xpair_xcell14_q) at=19.9n
 .meas tran b14 find v(xs.xpair1.xcell14.q) at=19.9n
-.meas tran a15 find v(xs.xcol.xpair.xcell15.q) at=19.9n
+.meas tran a15 find v(xs.xcol.xpair_xcell15_q) at=19.9n
 .meas tran b15 find v(xs.xpair1.xcell15.q) at=19.9n
 .meas tran flips param='(a1 < vdd/2 ? 1 : 0)+(b1 > vdd/2 ? 1 : 0)+(a2 < vdd/2 ? 1 : 0)+(b2 > vdd/2 ? 1 : 0)+(a3 < vdd/2 ? 1 : 0)+(b3 > vdd/2 ? 1 : 0)+(a4 < vdd/2 ? 1 : 0)+(b4 > vdd/2 ? 1 : 0)+(a5 < vdd/2 ? 1 : 0)+(b5 > vdd/2 ? 1 : 0)+(a6 < vdd/2 ? 1 : 0)+(b6 > vdd/2 ? 1 : 0)+(a7 < vdd/2 ? 1 : 0)+(b7 > vdd/2 ? 1 : 0)+(a8 < vdd/2 ? 1 : 0)+(b8 > vdd/2 ? 1 : 0)+(a9 < vdd/2 ? 1 : 0)+(b9 > vdd/2 ? 1 : 0)+(a10 < vdd/2 ? 1 : 0)+(b10 > vdd/2 ? 1 : 0)+(a11 < vdd/2 ? 1 : 0)+(b11 > vdd/2 ? 1 : 0)+(a12 < vdd/2 ? 1 : 0)+(b12 > vdd/2 ? 1 : 0)+(a13 < vdd/2 ? 1 : 0)+(b13 > vdd/2 ? 1 : 0)+(a14 < vdd/2 ? 1 : 0)+(b14 > vdd/2 ? 1 : 0)+(a15 < vdd/2 ? 1 : 0)+(b15 > vdd/2 ? 1 : 0)'
 
 * the two written cells, for the log
-.meas tran written0 find v(xs.xcol.xpair.xcell0.q) at=19.9n
+.meas tran written0 find v(xs.xcol.xpair_xcell0_q) at=19.9n
 .meas tran written1 find v(xs.xpair1.xcell0.q) at=19.9n
 .meas tran line0_min min v(xs.bl0) from=1n to=7n
 .meas tran line1_min min v(xs.blb1) from=11n to=17n

@@ -78,16 +78,16 @@ foreach kick 1 0
       let const.look = const.stop - 1e-10
       tran 10p $&const.stop 0 0.2n
       let const.half = v(vdd)[0]/2
-      meas tran q_cap find v(xs.xcol.xpair.xcell0.q) at=$&const.look
+      meas tran q_cap find v(xs.xcol.xpair_xcell0_q) at=$&const.look
       let const.q_value = q_cap
       if q_cap lt const.half
         meas tran t_rise when v(wl0)=$&const.half rise=1
-        meas tran t_cross when v(xs.xcol.xpair.xcell0.q)=v(xs.xcol.xpair.xcell0.qb) cross=1
+        meas tran t_cross when v(xs.xcol.xpair_xcell0_q)=v(xs.xcol.xpair_xcell0_qb) cross=1
         let const.t_value = t_cross - t_rise
         if $kick = 1
           let const.full = 0.95*v(vdd)[0]
           meas tran t_full when v(wl0)=$&const.full rise=1
-          meas tran t_plate when v(xs.xcol.xdrv.plate1)=$&const.half fall=1
+          meas tran t_plate when v(xs.xcol.xdrv_plate1)=$&const.half fall=1
           let const.wl_rise_ns = t_rise*1e9
           let const.plate_fall_ns = t_plate*1e9
           let const.kick_after_wl_ns = (t_plate - t_full)*1e9
@@ -112,7 +112,7 @@ foreach kick 1 0
       let stop = width + 3.9e-9
       let look = stop - 1e-10
       tran 10p $&stop 0 0.2n
-      meas tran q_try find v(xs.xcol.xpair.xcell0.q) at=$&const.look
+      meas tran q_try find v(xs.xcol.xpair_xcell0_q) at=$&const.look
       let const.q_value = q_try
       if q_try lt const.half
         meas tran wl_width trig v(wl0) val=$&const.half rise=1 targ v(wl0) val=$&const.half fall=1

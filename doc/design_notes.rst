@@ -351,16 +351,58 @@ Drawn column slower than its schematic
 --------------------------------------
 
 *Failed.* With the extracted column in place of its schematic in ``signoff/mausel.toml``,
-``signoff sim`` runs gave an access of 6.20 ns at ss_cold, 0.90 V, 0 C, against 4.93 ns on
-the schematic, and a standard-range depth about 1.3 points lower (9.38 to 9.45 % at ff_hot,
-1.32 V, and 11.47 to 11.74 % at ss_cold, 1.08 V). The low range gave 16.03 to 16.23 % at
-ss_cold, 0.90 V. *Cause.* The read lines run down past the write driver on Metal4 and carry
-9.6 and 10.0 fF of wire, where the schematic slice has 3 fF. The drawn sense amplifier
-carries 67 fF of wiring of its own. NEG carries 9.3 fF of wire, which dilutes the kick.
-*Status.* The extracted column is not yet in place for the macro's rows. C1 must be
-re-centred on the extracted node, and the write driver redrawn for it. A first try with C1
-of 4.75 um broke the assembly's VDD joint, because the driver grew taller. The sense
-amplifier's routing is the first place to look for the lost access time.
+``signoff sim signoff/mausel.toml nbl`` gave a standard-range depth of 7.88 % at ff_hot,
+1.08 V (floor 8 %) and 11.51 % in the low range at ss_cold, 0.90 V (floor 12 %), and the
+nominal cell was not written in 2 of 30 samples at ff_hot, 1.32 V. At ss_cold, 1.08 V, the
+bit line still stood at 28 % of VDD when the word line rose (0.3 % on the schematic), and
+the plate fell 0.38 ns after the word line rose (0.17 ns on the schematic).
+
+*Cause.* The write driver's logic gates were sized for the schematic's bare gate loads.
+Magic extracts 5 to 13 fF of wire on each of its inner nets (clamp 12.8 fF, fire 9.1 fF,
+wenb 7.1 fF, gl 5.9 fF), and with it every stage of the driver took about twice as long: at
+ss_cold, 1.08 V, WEN to wenb 150 ps against 80 ps, wenb to gl 190 ps against 100 ps, clamp
+to fire 164 ps against 80 ps. The same run with the 739 wire capacitors deleted gave the
+schematic's timing, so the devices themselves were drawn as sized. The kick then met a line
+that had not yet reached VSS, and the drawn NEG node (9.2 fF of wire) diluted it.
+
+*Attempts* (``signoff sim signoff/mausel.toml nbl``, extracted column, the slice's second
+pair schematic):
+
+#. WEN inverter 1.2/0.6 um (was 0.6/0.3), clamp inverter pMOS 1.2 um (was 1.0), fire
+   inverter 2.0/1.0 um (was 1.2/0.6), rows kept at their height: at ss_cold the line stood
+   at 8.0 % (1.08 V) and 17.2 % (0.90 V) of VDD at word-line rise; depth 10.26 to 10.60 %
+   in the standard range and 14.73 to 15.60 % in the low range.
+#. The NOR pull-up pairs 2.0 um (was 1.2) and the clamp inverter's nMOS 1.0 um (was 0.6):
+   line at 4.7 % and 9.1 % of VDD at word-line rise, plate 0.27 and 0.51 ns after it at
+   ss_cold. Depth over the corners 8.70 to 10.82 % (standard) and 12.47 to 15.87 % (low),
+   under the one point of margin at sf_cold and ff_hot, and the written flag missed in one
+   sample at ff_hot and two at sf_cold, 1.32 V.
+#. C1 of 4.76 um (34 fF, was 4.4 um): depth 10.39 to 12.68 % in the standard range and
+   14.10 to 17.59 % in the low range over the five corners, all 60 samples written at
+   1.32 V, and the column still passes DRC and LVS in ``signoff run signoff/column.toml``
+   (852.4 um2, 208.1 fF of wire).
+
+*Status.* The extracted column is in place for every bench of ``signoff/mausel.toml``. The
+line reaches VSS later than on the schematic: at ss_cold, 0.90 V, it stands at 9.1 % of VDD
+when the word line rises, against the 2 % aimed at, and the plate falls 0.51 ns after the
+word line rises, where the word line reaches 95 % of VDD after 0.22 ns. Both come from the
+timing block's NBLF and WEN edges, which were set on the schematic; the depth and written
+rows hold at every corner with the column as drawn.
+
+Read split at 0.85 V on the drawn column
+----------------------------------------
+
+*Failed.* With the extracted column in place, ``signoff sim signoff/mausel.toml pattern
+--corner ss_cold`` counted 64 bits in each reading quarter at 0.85 V (the stretch row
+pattern_085): every read from the drawn pair split 87.5 to 90.2 mV at SAE (89.4 to 90.6 mV at
+sf_cold in a run of the same bench at 0.85 and 0.90 V), under the 100 mV
+that the bench demands, while Q was right. The reads from the schematic pair of the same
+slices split 152 mV. At 0.90 V the drawn pair's smallest split was 103.9 mV, and at 1.08 V
+149.0 mV; at sf_cold, 0.90 V, 106.0 mV. *Cause.* The read lines pass the write driver on Metal4 and carry 9.6 and 10.0 fF
+of drawn wire, where the schematic bit slice gives them 3 fF; SAE is timed by the replica
+on the schematic's load. *Status.* Open, one attempt (the drawn column itself). The next
+steps are a shorter read-line route past the driver and a replica that carries the drawn
+read-line load.
 
 Offset bench unsettled at ss, 0.90 V
 ------------------------------------

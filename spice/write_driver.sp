@@ -4,16 +4,16 @@
 * data and enable
 XDBP db D VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ local inverse of D, light load
 XDBN db D VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XWBP wenb WEN VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives both NOR gates
-XWBN wenb WEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XWBP wenb WEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives both NOR gates and 7 fF of drawn wire
+XWBN wenb WEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half of XWBP
 
 * pull-down gates, NOR(wenb, D) selects WBL and NOR(wenb, db) selects WBLB
-XGLP1 gl1 wenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ series pair, twice the single width
-XGLP2 gl D gl1 VDD sg13_lv_pmos w=1.2u l=0.13u
+XGLP1 gl1 wenb VDD VDD sg13_lv_pmos w=2u l=0.13u $ series pair, lifts XPDL's gate and 6 fF of drawn wire within about 0.1 ns
+XGLP2 gl D gl1 VDD sg13_lv_pmos w=2u l=0.13u $ same as XGLP1
 XGLN1 gl wenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XGLN2 gl D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XGRP1 gr1 wenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ same as the WBL side
-XGRP2 gr db gr1 VDD sg13_lv_pmos w=1.2u l=0.13u
+XGRP1 gr1 wenb VDD VDD sg13_lv_pmos w=2u l=0.13u $ same as the WBL side
+XGRP2 gr db gr1 VDD sg13_lv_pmos w=2u l=0.13u $ same as XGLP1
 XGRN1 gr wenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XGRN2 gr db VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -22,11 +22,11 @@ XPDL WBL gl neg VSS sg13_lv_nmos w=2u l=0.13u $ about 0.6 kOhm at ss 0.9 V, keep
 XPDR WBLB gr neg VSS sg13_lv_nmos w=2u l=0.13u $ same as XPDL
 
 * clamp, opens one stage before the plate falls
-XCKP clamp NBLF VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the clamp and the fire inverter
-XCKN clamp NBLF VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XCKP clamp NBLF VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the clamp, the fire inverter and 13 fF of drawn wire
+XCKN clamp NBLF VSS VSS sg13_lv_nmos w=1u l=0.13u $ drops the clamp and 13 fF of drawn wire, the edge that fires the plate
 XCLAMP neg clamp VSS VSS sg13_lv_nmos w=3u l=0.13u $ holds neg at VSS while the line discharges
-XFWP fire clamp VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ one stage of delay after the clamp, sized for a sharp plate edge
-XFWN fire clamp VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XFWP fire clamp VDD VDD sg13_lv_pmos w=2u l=0.13u $ one stage of delay after the clamp, sized for a sharp plate edge through 9 fF of drawn wire
+XFWN fire clamp VSS VSS sg13_lv_nmos w=1u l=0.13u $ half of XFWP
 
 * plate drivers, C2 joins only in the low range
 XP1P plate1 fire VDD VDD sg13_lv_pmos w=2u l=0.13u $ fast plate edge, the cell drains the kick while the plate moves
@@ -39,7 +39,7 @@ XP2N2 p2mid LOWV VSS VSS sg13_lv_nmos w=2u l=0.13u
 * coupling and ballast capacitors
 * The written cell drains the kick through its pass gate and pull-down for as long as the word
 * line stays high, so the node is made large against that current and the kick scaled with it.
-XC1 neg plate1 cap_cmim w=4.4u l=4.4u $ 29 fF, about 12 % of the 245 fF node, the standard range kick
+XC1 neg plate1 cap_cmim w=4.76u l=4.76u $ 34 fF, about 13 % of the 250 fF node with its drawn wire, the standard range kick
 XC2 neg plate2 cap_cmim w=2.67u l=2.67u $ 11 fF, the low range's extra 5 %
 XCB neg VSS cap_cmim w=9.3u l=9.3u $ 130 fF ballast, holds the level at word-line fall within a tenth of the dip against the written cell's drain
 .ends write_driver

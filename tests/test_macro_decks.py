@@ -137,8 +137,8 @@ def test_cell_check_polarity():
     print("a cell holding 1 where 0 is expected counts")
     lines, terms = macro_decks.cell_checks(0, 100.0)
     text = "\n".join(lines)
-    assert "c0x0q find v(xmem.xbit0.xcol.xpair.xcell0.q) at=100.000n" in text
-    assert "c0x0b find v(xmem.xbit0.xcol.xpair.xcell0.qb) at=100.000n" in text
+    assert "c0x0q find v(xmem.xbit0.xcol.xpair_xcell0_q) at=100.000n" in text
+    assert "c0x0b find v(xmem.xbit0.xcol.xpair_xcell0_qb) at=100.000n" in text
     assert "f0x0 param='c0x0q > c0x0b ? 1 : 0'" in text
     assert "f0x1 param='c0x1q > c0x1b ? 0 : 1'" in text
     assert len(terms) == 256
@@ -178,7 +178,7 @@ def test_access_edges_follow_the_preset_and_the_words():
     deck = macro_decks.access_deck()
     text = "\n".join(deck)
     for bit in range(macro_decks.BITS):
-        assert f".ic v(xmem.xbit{bit}.xcol.xsa.qs)={{vdd}} v(xmem.xbit{bit}.xcol.xsa.qr)=0" in text
+        assert f".ic v(xmem.xbit{bit}.xcol.xsa_qs)={{vdd}} v(xmem.xbit{bit}.xcol.xsa_qr)=0" in text
     falls = [line for line in deck if line.startswith(".meas tran tfall")]
     rises = [line for line in deck if line.startswith(".meas tran trise")]
     assert len(falls) == len(rises) == macro_decks.BITS
@@ -189,5 +189,5 @@ def test_access_edges_follow_the_preset_and_the_words():
 def test_latch_preset_is_the_complement_of_each_bit():
     print("word 0x01 leaves bit 0 latched low and bit 1 latched high")
     lines = macro_decks.latch_preset(0x01)
-    assert ".ic v(xmem.xbit0.xcol.xsa.qr)={vdd} v(xmem.xbit0.xcol.xsa.qs)=0" in lines
-    assert ".ic v(xmem.xbit1.xcol.xsa.qs)={vdd} v(xmem.xbit1.xcol.xsa.qr)=0" in lines
+    assert ".ic v(xmem.xbit0.xcol.xsa_qr)={vdd} v(xmem.xbit0.xcol.xsa_qs)=0" in lines
+    assert ".ic v(xmem.xbit1.xcol.xsa_qs)={vdd} v(xmem.xbit1.xcol.xsa_qr)=0" in lines

@@ -54,13 +54,14 @@ and 1.08 V and a 6 ns cycle at 1.2 V; a shorter cycle has not been simulated.
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads), made by
-`signoff run signoff/mausel.toml` inside `.ci/run` on a clean clone with an empty HOME, with
-signoff's fixed mismatch seeds. Its verdict is SIGNOFF OPEN, and every row not met stands in
-`signoff/pending`. The worst point is the corner and supply where the figure sits. "Met"
-means met on the schematic: the rows that the specification judges on the extracted column
-(pattern, access and offset) still run on the schematic column, because the drawn column
-(see Layout) is not yet in place in `signoff/mausel.toml`.
+All figures below were made by `signoff run signoff/mausel.toml` inside `.ci/run` on a clean
+clone with an empty HOME, with signoff's fixed mismatch seeds. In every bench the column
+(16 bitcells, precharge, mux leg, write driver and sense amplifier) runs as the netlist that
+Magic extracts from the drawn layout (see Layout); the second pair of each bit slice, the
+decoder, the timing block and the control logic are schematic, with estimated wire loads.
+signoff labels every row "on the schematic" because those cells have no layout yet, so the
+table says "extracted column". Its verdict is SIGNOFF OPEN, and every row not met stands in
+`signoff/pending`. The worst point is the corner and supply where the figure sits.
 
 | Row | Limit | Figure (schematic) | Worst point | State |
 |---|---|---|---|---|
@@ -106,14 +107,23 @@ kit's KLayout deck), LVS, the extracted netlist and a read of the column alone.
 |---|---|---|---|
 | bitcell (pitch) | 2.89 x 1.88 um | 5.43 um2 | |
 | colpair | 2.89 x 37.27 um | 118.5 um2 | 57.7 fF |
-| write_driver | 11.34 x 16.69 um | 189.4 um2 | 69.0 fF |
+| write_driver | 11.34 x 17.06 um | 193.5 um2 | 71.4 fF |
 | sense_amp | 11.52 x 18.74 um | 215.9 um2 | 67.1 fF |
-| column | 11.52 x 72.71 um | 848.2 um2 | 205.5 fF |
+| column | 11.52 x 73.07 um | 852.4 um2 | 208.1 fF |
 
 Each bit line carries 10.9 fF (BL) and 10.6 fF (BLB) of extracted wire, which the schematic
 bit slice models as 11 fF. The read lines pass the write driver on Metal4 and carry 9.6 and
-10.0 fF. In that same `signoff run`, the column's read split after a 1.5 ns word-line pulse
-is 167.4 mV at its slowest corner. `layout/rules.py` measures LU.b and the wide-metal spacing
+10.0 fF, and the write driver's inner nets 5 to 13 fF each, for which its gates were sized
+up (`doc/design_notes.rst`, "Drawn column slower than its schematic"). In that same
+`signoff run`, the column's read split after a 1.5 ns word-line pulse is 167.9 mV at its
+slowest corner. `signoff/mausel.toml` gives the column its layout, so every macro and slice
+bench runs the column as Magic's extracted netlist (its wire loads, not the schematic's);
+the second pair of each bit slice, the decoder, the timing block and the control logic stay
+schematic. signoff renamed the schematic's inner-net names where the column sits at a
+deck's top level (`benches/column.sp`), but left them as written where it sits inside the
+bit slice, and ngspice stopped on them; so the macro and slice benches name the column's
+inner nets as the flat extracted netlist does (`xcol.xpair_xcell0_q`), and no longer run
+with `--schematic` (the `tool-inner-nets` row of `signoff/pending`). `layout/rules.py` measures LU.b and the wide-metal spacing
 rules on the column in `make test`.
 
 ![Column layout](doc/column.png)
