@@ -432,6 +432,9 @@ macro's write, where it holds the written cell through the rest of a long word l
 assist helps a short pulse only if the plate falls before the word line rises, which the
 ``nbl`` floor forbids because the line must reach VSS first.
 
+*Since.* With the extracted column in place, the CI run of commit fdd0826 gives 0.728 ns
+assisted and 0.929 ns unassisted at sf_cold, a ratio of 0.784.
+
 Energy over the limit
 ---------------------
 
@@ -465,6 +468,11 @@ been separated yet.
 
 *Status.* Unmet at 2.204 pJ. The next step is a replica bit line that stops the word line
 and fires SAE once a fixed split is reached, so the swing stops growing with the corner.
+
+*Since.* With the extracted column in place and the write driver's gates sized for its wire
+(C1 of 4.76 um), the CI run of commit fdd0826 gives 2.976 pJ: control 0.598, timing 0.489,
+decoder 0.195 and bit slices 1.693 pJ. Which part of the bit slices' 0.61 pJ rise comes from
+the drawn wire and which from the larger gates and C1 has not been separated.
 
 Standby current over the stretch limit
 --------------------------------------

@@ -47,7 +47,8 @@ Findings on the plan
      - serious
      - C1, C2 and the ballast are sized from the whole floating node. C2 is 2.9 um\ :sup:`2`
        (about 4.3 fF), above the smallest MIM.
-     - rows nbl_depth_std and nbl_depth_low on the schematic; the extracted column is open
+     - rows nbl_depth_std and nbl_depth_low, with the extracted column in every bench; C1 is
+       now 4.76 um for the drawn wire on the floating node
    * - 5
      - The pattern runs did not fit the CI time.
      - serious
@@ -222,8 +223,9 @@ on the pattern deck. Rows marked "open" are not fixed yet.
      - Rows judged extracted read "met" while they run on the schematic, and some comments
        give figures that the sizes do not.
      - moderate
-     - The README says "met on the schematic" for every row. The comments of the three
-       capacitors and of the timing devices changed here give figures from the runs in the
+     - The README says for every row that it runs with the extracted column and the rest of
+       the macro on the schematic. The comments of the three capacitors, of the timing
+       devices and of the write driver's resized gates give figures from the runs in the
        design notes. The other comments are not recomputed.
      - README; the other comments: open
    * - 21
@@ -231,6 +233,10 @@ on the pattern deck. Rows marked "open" are not fixed yet.
      - serious
      - The replica of the decoder path is lighter (four small stages and 12 fF). The plate
        now falls within 0.06 ns before to 0.12 ns after the word line reaches 95 % of VDD, and
-       the line is within 1 % of VSS when the word line rises.
+       the line is within 1 % of VSS when the word line rises, on the schematic column. With
+       the extracted column and the driver's gates sized for its wire, the line stands at
+       4.7 % of VDD at ss_cold, 1.08 V, and 9.1 % at 0.90 V when the word line rises, and the
+       plate falls 0.27 and 0.51 ns after it (design notes, "Drawn column slower than its
+       schematic"): open.
      - ``nbl`` prints ``kick_after_wl_ns`` and ``line_at_wl_rise_pct``; rows nbl_depth_std,
        nbl_depth_low and wl_crit
