@@ -8,7 +8,7 @@ XWBP wenb WEN VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives both NOR gates and 7 
 XWBN wenb WEN VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half of XWBP
 
 * pull-down gates, NOR(wenb, D) selects WBL and NOR(wenb, db) selects WBLB
-XGLP1 gl1 wenb VDD VDD sg13_lv_pmos w=2u l=0.13u $ series pair, lifts XPDL's gate and 6 fF of drawn wire within about 0.1 ns
+XGLP1 gl1 wenb VDD VDD sg13_lv_pmos w=2u l=0.13u $ series pair, 2 um each for XPDL's gate and the 6 fF of drawn wire on gl
 XGLP2 gl D gl1 VDD sg13_lv_pmos w=2u l=0.13u $ same as XGLP1
 XGLN1 gl wenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XGLN2 gl D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
