@@ -272,9 +272,10 @@ def write_doc(jobs, corners):
         "the bottom of each range and fast devices hot at 0.90 V. The resistors and MIM capacitors",
         "are then turned against the transistors at 0.90 V and at the harder end of the standard",
         "range (1.32 V with fast devices, 1.08 V with slow ones). Each run is nominal, with no",
-        "mismatch samples. The figures on this page come from the "
-        + " and ".join(kinds) + " netlists, in",
-        f"the runs of ``benches/crossings.py`` under ``{OUT}``.",
+        "mismatch samples. In every run the column is its extracted layout and the rest of the",
+        "macro its schematic, since ``signoff/mausel.toml`` gives the column its layout; signoff",
+        "labels the runs " + " and ".join(f'"{kind}"' for kind in kinds) + " because the other cells are not drawn. The runs",
+        f"are those of ``benches/crossings.py`` under ``{OUT}``.",
         "",
         "You can repeat the runs with ``python3 benches/crossings.py`` from the project's root.",
         f"The script calls ``signoff sim`` on ``{CONFIG}``, two runs at a time,",

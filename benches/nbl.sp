@@ -22,16 +22,18 @@ XTIM act we preb wlen sae wen nblf done vdd 0 timing
 
 .tran 10p 8n
 .meas tran wl_rise when v(wl0)='vdd/2' rise=1
-.meas tran wl_full when v(wl0)='0.95*vdd' rise=1
 .meas tran wl_fall when v(wl0)='vdd/2' fall=1
 .meas tran plate_fall when v(xs.xcol.xdrv_plate1)='vdd/2' fall=1
 .meas tran clamp_fall when v(xs.xcol.xdrv_clamp)='vdd/2' fall=1
 .meas tran clamp_rise when v(xs.xcol.xdrv_clamp)='vdd/2' rise=1
 .meas tran clamp_at_kick find v(xs.xcol.xdrv_clamp) when v(xs.xcol.xdrv_plate1)='vdd/2' fall=1
 .meas tran line_at_wl_rise find v(xs.bl0) when v(wl0)='vdd/2' rise=1
+.meas tran line_at_kick find v(xs.bl0) when v(xs.xcol.xdrv_clamp)='vdd/2' fall=1
+.meas tran neg_at_kick find v(xs.xcol.xdrv_neg) when v(xs.xcol.xdrv_clamp)='vdd/2' fall=1
 .meas tran line_min min v(xs.bl0) from=1n to=7n
 .meas tran neg_min min v(xs.xcol.xdrv_neg) from=1n to=7n
 .meas tran line_at_wl_fall find v(xs.bl0) when v(wl0)='vdd/2' fall=1
+.meas tran high_at_wl_fall find v(xs.blb0) when v(wl0)='vdd/2' fall=1
 .meas tran cell_q find v(xs.xcol.xpair_xcell0_q) at=7.9n
 .meas tran written param='cell_q < vdd/2 ? 1 : 0'
 
@@ -41,7 +43,10 @@ XTIM act we preb wlen sae wen nblf done vdd 0 timing
 .meas tran neg_mv param='1000*neg_min'
 .meas tran clamp_at_kick_mv param='1000*clamp_at_kick'
 .meas tran line_at_wl_rise_pct param='100*line_at_wl_rise/vdd'
-.meas tran kick_after_wl_ns param='1e9*(plate_fall - wl_full)'
+.meas tran high_at_wl_fall_pct param='100*high_at_wl_fall/vdd'
+.meas tran line_at_kick_pct param='100*line_at_kick/vdd'
+.meas tran neg_at_kick_pct param='100*neg_at_kick/vdd'
+.meas tran kick_lead_ns param='1e9*(wl_rise - plate_fall)'
 .meas tran clamp_open_before_plate_ns param='1e9*(plate_fall - clamp_fall)'
 .meas tran clamp_close_after_wl_ns param='1e9*(clamp_rise - wl_fall)'
 .end

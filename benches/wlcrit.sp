@@ -2,23 +2,28 @@ wlcrit: critical word-line pulse with and without the negative bit-line kick
 .include ../spice/bitslice.sp
 .include slice_fixture.inc
 .include ../build/benches/slice_1.inc
-.param lowv=1 wlw=2n assist=1 kickdelay=0.55n
+.param lowv=1 wlw=2n assist=1 wlstart=3n
 .option method=trap reltol=1e-3 chgtol=1e-16
 
 VDD vdd 0 {vdd}
 
-* write in the macro's order: precharge off and driver on, word line, kick with it
-VACT act_in 0 PWL(0 0 1n 0 1.1n {vdd} {2.5n+wlw} {vdd} {2.6n+wlw} 0)
+* precharge off and driver on for the whole write
+VACT act_in 0 PWL(0 0 1n 0 1.1n {vdd} {wlstart+wlw+2.5n} {vdd} {wlstart+wlw+2.6n} 0)
 XBPRE preb act_in vdd 0 sg13g2_buf_4
 XBWEN wen act_in vdd 0 sg13g2_buf_2
-VWLEN wlen_in 0 PWL(0 0 1.5n 0 1.6n {vdd} {1.6n+wlw} {vdd} {1.7n+wlw} 0)
-XBWLEN wlen wlen_in vdd 0 sg13g2_buf_2
 
-* kick 0.55 ns after the word-line enable, held 0.6 ns past its fall, none when assist = 0
-* The delay puts the plate's fall 0.07 ns after the word line reaches 95 % of VDD at ss_cold,
-* 0.90 V, as the macro's own timing block does there (nbl prints the same lag).
-VNBLF nblf_in 0 PWL(0 0 {1.5n+kickdelay} 0 {1.6n+kickdelay} {assist*vdd} {2.2n+wlw} {assist*vdd} {2.3n+wlw} 0)
-XBNBLF nblf nblf_in vdd 0 sg13g2_buf_2
+* the macro's timing block fires the kick on a write, none when assist = 0
+* Its WLEN carries a load like the four predecoder gates, and the bench's word-line enable is
+* moved onto it, so only the word line's width is the bench's.
+XBACT act act_in vdd 0 sg13g2_buf_2
+VWE we_in 0 {assist*vdd}
+XBWE we we_in vdd 0 sg13g2_buf_1
+XTIM act we preb_own wlen_own sae_own wen_own nblf done vdd 0 timing
+XCWLEN wlen_own 0 cparasitic c=4f
+
+* bench word-line enable
+VWLEN wlen_in 0 PWL(0 0 {wlstart} 0 {wlstart+0.1n} {vdd} {wlstart+wlw} {vdd} {wlstart+wlw+0.1n} 0)
+XBWLEN wlen wlen_in vdd 0 sg13g2_buf_2
 
 * static inputs
 VD d_in 0 0
@@ -51,10 +56,27 @@ let look = 0
 let res = 0
 let q_value = 0
 let t_value = 0
-let full = 0
+let start = 0
 let wl_rise_ns = 0
 let plate_fall_ns = 0
-let kick_after_wl_ns = 0
+let kick_lead_ns = 0
+
+* move the bench's word-line enable onto the timing block's own write window
+alterparam assist = 1
+alterparam wlw = 1e-9
+alterparam wlstart = 3e-9
+reset
+tran 10p 6e-9 0 0.2n
+let const.half = v(vdd)[0]/2
+meas tran t_own when v(wlen_own)=$&const.half rise=1
+meas tran t_bench when v(wlen)=$&const.half rise=1
+let const.start = 3e-9 + t_own - t_bench
+destroy all
+if start lt 1e-9
+  echo "word-line enable of the timing block not found"
+  quit 1
+end
+alterparam wlstart = $&const.start
 
 * trials of 1.5 ns and then the 5 ns cap, a bracket just around the crossing time of the first
 * trial that flips, then bisection to 20 ps with the kick and 40 ps without it
@@ -74,7 +96,7 @@ foreach kick 1 0
     if const.q_value gt const.half
       alterparam wlw = $trial
       reset
-      let const.stop = $trial + 4.5e-9
+      let const.stop = const.start + $trial + 2.9e-9
       let const.look = const.stop - 1e-10
       tran 10p $&const.stop 0 0.2n
       let const.half = v(vdd)[0]/2
@@ -85,12 +107,10 @@ foreach kick 1 0
         meas tran t_cross when v(xs.xcol.xpair_xcell0_q)=v(xs.xcol.xpair_xcell0_qb) cross=1
         let const.t_value = t_cross - t_rise
         if $kick = 1
-          let const.full = 0.95*v(vdd)[0]
-          meas tran t_full when v(wl0)=$&const.full rise=1
           meas tran t_plate when v(xs.xcol.xdrv_plate1)=$&const.half fall=1
           let const.wl_rise_ns = t_rise*1e9
           let const.plate_fall_ns = t_plate*1e9
-          let const.kick_after_wl_ns = (t_plate - t_full)*1e9
+          let const.kick_lead_ns = (t_rise - t_plate)*1e9
         end
       end
       destroy all
@@ -109,7 +129,7 @@ foreach kick 1 0
       let tries = tries + 1
       alterparam wlw = $&width
       reset
-      let stop = width + 3.9e-9
+      let stop = start + width + 2.3e-9
       let look = stop - 1e-10
       tran 10p $&stop 0 0.2n
       meas tran q_try find v(xs.xcol.xpair_xcell0_q) at=$&const.look
@@ -149,6 +169,6 @@ foreach kick 1 0
     let off_cross_ns = t_value*1e9
   end
 end
-print on_ns off_ns level_mv on_cross_ns off_cross_ns wl_rise_ns plate_fall_ns kick_after_wl_ns
+print on_ns off_ns level_mv on_cross_ns off_cross_ns wl_rise_ns plate_fall_ns kick_lead_ns
 .endc
 .end

@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry records a design failure: what failed, its cause and the fix. Figures name the
-run that made them, and all are schematic.
+run that made them. Up to "Drawn column slower than its schematic" they are schematic; from
+there on the column runs as its extracted layout unless an entry says otherwise, with the
+rest of the macro schematic.
 
 Write enable never rose
 -----------------------
@@ -435,6 +437,25 @@ assist helps a short pulse only if the plate falls before the word line rises, w
 *Since.* With the extracted column in place, the CI run of commit fdd0826 gives 0.728 ns
 assisted and 0.929 ns unassisted at sf_cold, a ratio of 0.784.
 
+*Since,* with the kick before the word line (``signoff sim signoff/mausel.toml wlcrit
+--corner sf_cold``, 30 samples, 0.90 V, mean + 3 sigma, extracted column):
+
+#. Before the depth was re-centred (C1 4.76 um, 131 fF node): 0.420 ns assisted against
+   1.715 ns unassisted, a ratio of 0.245. One sample took 2.47 ns without the assist; the
+   other 29 took 0.45 to 0.8 ns.
+#. With the two pMOS capacitors added and C1 of 4.5 x 6.0 um: 0.439 against 0.777 ns, a
+   ratio of 0.565. Two more devices in the netlist changed signoff's mismatch draws, and the
+   slow sample was gone.
+#. With the 0.5 um access device and the final capacitors: 0.370 against 0.481 ns, a ratio
+   of 0.769. The plate leads the word line's 50 % rise by 0.506 ns on average over the 30
+   samples, against 0.520 ns in ``nbl`` at the same point.
+#. The same with ``--seed 2``, a draw that the project does not gate on: 0.384 against
+   0.482 ns, a ratio of 0.796. Both draws give the same verdict.
+
+The verdict hangs on whether the draw holds a slow cell, as the second of these shows, and
+the cell that writes all 256 cells at 1.32 V has none at 0.90 V. The sweep of the cell
+against both statistics is the next step; the goal stands in ``signoff/pending``.
+
 Energy over the limit
 ---------------------
 
@@ -474,6 +495,15 @@ and fires SAE once a fixed split is reached, so the swing stops growing with the
 decoder 0.195 and bit slices 1.693 pJ. Which part of the bit slices' 0.61 pJ rise comes from
 the drawn wire and which from the larger gates and C1 has not been separated.
 
+With the duplicate bit-line load removed and nothing else changed, ``signoff sim
+signoff/mausel.toml energy`` gives 2.905 pJ (entry "Bit lines of the drawn pair loaded
+twice"). With the kick before the word line, the keeper, the eighth chain unit, the larger
+kick node and the 0.5 um access device, the same command gives 2.996 pJ: control 0.604,
+timing 0.477, decoder 0.188 and bit slices 1.727 pJ, the bit slices drawing 1.95 pJ in the
+write cycle and 1.50 pJ in the read cycle. Which of these changes costs what has not been
+separated; the shorter access device lets every read line of the 16 columns swing further in
+the same read window. *Status.* Unmet, in ``signoff/pending``.
+
 Standby current over the stretch limit
 --------------------------------------
 
@@ -481,3 +511,207 @@ Standby current over the stretch limit
 400 nA stretch limit. *Cause.* The 256 cells and the periphery are all thin-oxide sg13_lv
 devices at minimum length, with no source biasing or power gating. *Status.* Not fixed;
 the row is a stretch row and gates nothing.
+
+Bit lines of the drawn pair loaded twice
+----------------------------------------
+
+*Failed.* ``spice/bitslice.sp`` put 11 fF on bl0 and blb0, the estimate of the schematic
+pair's wire, while the extracted column already carries 10.92 and 10.58 fF of wire on the
+same nets, so every bench ran the drawn pair on about twice its wire. *Cause.* The estimate
+was kept when the column's layout went in place. *Fix.* The two loads are removed; the
+second pair's estimate and the wire between the pairs stay. ``spice/loads.py`` lists every
+``cparasitic`` load in a level above the column that sits on a net only the column reaches
+and whose port carries extracted wire, and ``tests/test_loads.py`` runs it on the bit slice
+against a fresh ``signoff extract`` of the drawn column and puts the two loads back in a copy
+to show that they are caught.
+
+*What the duplicate cost* (``signoff sim signoff/mausel.toml energy nbl access``, nominal,
+with the two loads removed and nothing else changed, against the CI run of commit fdd0826):
+energy 2.905 pJ against 2.976 pJ (control 0.594, timing 0.490, decoder 0.197, bit slices
+1.625 pJ); ``nbl`` depth 11.47 to 14.46 % in the standard range against 10.39 to 12.68 %,
+and 15.57 to 19.62 % in the low range against 14.10 to 17.59 %; t_access_std 3.734 ns
+against 3.733 ns and t_access_low 6.199 ns against 6.203 ns, since the chain sets SAE. The
+pattern's smallest split was not measured separately in that state.
+
+Sense amplifier offset on the drawn column
+------------------------------------------
+
+*Failed.* With ``offset`` splitting the extracted column's own bit lines (every word line
+low), ``signoff sim signoff/mausel.toml offset --corner tt`` gave a sigma of 9.91 mV over 30
+samples, but every sample decided between -159 and -119 mV. The same deck without mismatch
+gave -139.97 mV with the extracted column and -0.08 mV with the schematic column (ngspice
+runs by hand of the run folder's deck). *Cause.* Asymmetric wire in the drawn amplifier.
+SAE's Metal3 track crossed the input row beside RBL's, 1.60 fF from RBL to SAE against
+0.09 fF from RBLB; deleting that one capacitor in the netlist gave -70.2 mV. The rest came
+from the latch's inner spines, which the router placed by their pins: SETB beside SP
+(1.49 fF, 0.06 fF to SN), RESETB beside DP (1.16 fF), SAE 0.94 fF to DP and 0.16 fF to DN.
+Deleting every capacitor on the inner nets as well gave +5.7 mV.
+
+*Attempts* (layout, then the nominal deck by hand on a fresh extraction):
+
+#. The tail device moved to the second row, so that SAE no longer has a track in the input
+   row, and the inner nets' Metal4 spines placed as a mirror about TAIL (SETB, SET, SN, DN,
+   TAIL, DP, SP, RESET, RESETB): +25.7 mV; RBL to SAE 0.024 fF, RBLB to SAE 0.015 fF.
+#. The tail device first in its row and SAE's spine leftmost, to shorten SAE's track:
+   -73.4 mV, withdrawn.
+
+*Status.* Attempt 1 stands. ``signoff sim signoff/mausel.toml offset`` on it gives a sigma
+of 10.02 mV over 30 samples (row limit 12 mV), with the samples between +5.2 and +54.9 mV.
+The +26 mV that remains comes from the per-row Metal3 tracks, which the router packs from
+the left (SAE to DN 1.60 against 0.17 fF to DP in the second row, RBLB to TAIL 1.80 against
+0.64 fF). It eats a quarter of the 100 mV split that the pattern rows demand at SAE; a
+placement with the two halves mirrored row by row is the next step, and the item stands in
+``signoff/pending``.
+
+*Since.* ``make crossings`` on the drawn column found the same offset at the crossing
+corners (``doc/crossings.rst``): +24.1 to +29.8 mV at ss_cold, 1.08 V, and ff_hot, 0.90 V,
+with either passive corner, and +56.7 mV at ff_hot, 1.32 V, with the passives at wcs, each
+over the 12 mV that the crossing script takes from the sigma row. At ss_cold, 0.90 V, the
+first run gave no figure: the judged read sampled Q 1.9 ns after SAE, and the drawn latch
+takes about 2.2 ns there, so Q still held the first read's value and the bench's own check
+failed. The judged read now samples Q 2.8 ns after SAE, and the same case gives +1.1 mV
+(+1.3 mV with the passives at bcs).
+
+Kick before the word line
+-------------------------
+
+*Failed.* The kick came as the word line reached VDD, after the nominal cell had flipped,
+so the assist shortened WL_crit only a little (the entry "Assist no longer halves
+WL_crit"). *Cause.* The word line and the kick started from the same chain tap, and the
+decoder path and the kick path differ by corner. *Fix.* The write word line now runs from
+t3 to t6 and the read one keeps t1 to t4. NBLF runs from t2 to t8: from t2 the line has a
+unit and a half after the driver enable to reach VSS before the clamp opens, and the plate
+falls a unit before the word line rises. Firing from the first unit's middle node left the
+line above VSS when the clamp opened, so the write word line starts two units after the
+read's, not one. The decoder takes about 1.5 ns at ss_cold, 0.90 V, to close a word line
+after t6, so the kick lasts to t8 (a new eighth unit) and the clamp closes after the word
+line has fallen. The replica path and its 12 fF load are gone.
+
+With the final capacitors and cell (below), ``signoff sim signoff/mausel.toml nbl``
+(extracted column, nominal points) gives, over the five corners and both supplies of each
+range: the plate falls 0.25 (sf_cold, 1.32 V) to 0.66 ns (ss_cold, 0.90 V) before the word
+line's 50 % rise; the line is between +0.01 and +1.94 % of VDD and NEG between -0.36 and
++1.15 % when the clamp opens (the largest at ss_cold, 0.90 V); the write word line is open
+0.64 (sf_cold, 1.32 V) to 1.62 ns (ss_cold, 0.90 V), 50 % to 50 %.
+
+Line carrying the 1 floated through a write
+-------------------------------------------
+
+*Failed.* The write driver pulls only one line down; the other kept what the precharge had
+left and drooped through the written cell's access device: at WL fall it stood at 56 to
+72 % of VDD over the corners (``nbl``, nominal, loads removed). *Cause.* Nothing held it.
+*Fix.* A cross-coupled pMOS pair in the precharge (0.3/0.13 um each) holds whichever line
+is higher at VDD once the other falls, and is off while both lines are high. The high line
+now stands at 99.3 to 99.5 % of VDD at word-line fall in every ``nbl`` point. The keeper
+sits under the equaliser in the drawn leg; the column still passes DRC and LVS.
+
+Depth out of its window once the kick led the word line
+-------------------------------------------------------
+
+*Failed.* With the kick before the word line and the duplicate load gone, ``signoff sim
+signoff/mausel.toml nbl`` (C1 4.76 um, C2 2.67 um, 131 fF ballast) gave dips of 15.84 to
+17.28 % in the standard range (ceiling 14 %) and 20.42 to 22.39 % in the low range
+(ceiling 20 %). *Cause.* The line now reaches the full C1/C_total before the cell opens,
+and the level at word-line fall is the dip less the charge that the flipping cell and the
+column's leakage put on the node. At ff_hot, 1.32 V, a probe of that run put 6.4 fC on the
+line between the kick and the word line's rise and 11.4 fC while the word line was open
+(the clamp and the off pull-down less than 0.5 fC together); the level fell from -209 to
+-135 mV, most of it in the 0.25 ns of the flip. The ratio of the lowest level to the highest
+dip sets whether any C1 fits the window: 0.59 here, against 8/14 = 0.57 for the row and
+9/13 = 0.69 for one point of margin at each end.
+
+*Attempts* (``signoff sim signoff/mausel.toml nbl --samples 0`` unless marked as a probe,
+where the extracted netlist of a run was edited by hand and run at three or five points):
+
+#. C1 3.95 um and C2 2.95 um, nothing else: standard range 7.60 (ff_hot, 1.32 V, at WL
+   fall) to 12.87 %, floor missed; low range 12.12 to 19.32 %.
+#. Probe: 110 fF more MIM ballast with C1 4.84 um and C2 3.61 um: standard 8.19 to
+   11.25 %, low 12.86 to 16.98 %, a ratio of 0.74; it would take about 73 um2 of MIM, and
+   the column has 9 um2 left under its 900 um2 limit.
+#. Probe: the ballast as pMOS gate capacitance (channel at VDD, gate on NEG), at about ten
+   times the MIM's density: two 3 x 2.5 um devices gave a ratio of 0.66, one 0.67, five
+   3 x 0.8 um devices 0.67. The kit's gate capacitance is 46 fF for 3 x 1.25 um at every
+   corner, so the spread comes from the cell, not the capacitor: the dip is highest at
+   ss_cold and the level lowest at ff_hot and sf_cold.
+#. Two pMOS of 3 x 1.25 um on NEG in a new row at the top of the write driver, C1 a tall
+   4.5 x 5.55 um MIM (38 fF) and C2 3.0 x 4.0 um (19 fF), so that both fit the width:
+   standard range 8.79 (ff_hot, 1.32 V, at WL fall) to 12.93 % (ss_cold, 1.32 V, dip), low
+   range 13.09 (ff_hot, 1.08 V) to 18.67 % (ss_cold, 1.08 V), with 0.79 point over the
+   standard floor. The column takes 891.2 um2 and passes DRC and LVS. But the project row
+   nbl_written_std (``signoff sim signoff/mausel.toml nbl``, 30 samples at ff_hot and at
+   sf_cold, 1.32 V) found two sf_cold samples (11 and 17) not written, with dips of 11.92
+   and 11.98 %. Probes of those two samples with C1 raised wrote both at 12.34 % (C1 4.5 x
+   5.8 um) and above.
+#. C1 4.5 x 6.0 um (41 fF) and C2 3.0 x 3.6 um (17 fF), the rest as in attempt 4: standard
+   range 9.46 (ff_hot, 1.32 V, at WL fall) to 13.80 % (ss_cold, 1.32 V, dip), low range 13.28
+   (ff_hot, 1.08 V) to 18.98 % (ss_cold, 1.08 V), and all 60 samples written at 1.32 V; but
+   only 0.20 point under the standard ceiling, and the whole array still lost writes at
+   1.32 V (the next entry).
+#. The access device shortened to 0.5 um (the next entry), C1 4.5 x 5.6 um (39 fF) and C2
+   3.0 x 4.2 um (19 fF): ``signoff sim signoff/mausel.toml nbl`` gives 9.05 (ff_hot, 1.08 and
+   1.32 V, at WL fall) to 12.94 % (ss_cold, 1.32 V, dip) in the standard range, 13.01
+   (ff_hot, 0.90 V) to 18.91 % (ss_cold, 1.08 V) in the low range, and all 60 samples written
+   at 1.32 V. This is the fix.
+
+*Status.* Both rows and the written flag are met at every corner with more than one point
+of margin at each end: 1.05 and 1.06 points in the standard range, 1.01 and 1.09 in the low
+range. The line stands at most 1.94 % of VDD above VSS when the clamp opens (ss_cold,
+0.90 V), and the plate leads the word line's 50 % rise by 0.25 to 0.66 ns.
+
+Standard-range writes lost in the whole array
+---------------------------------------------
+
+*Failed.* The project row pattern_write_std_mismatch (quarters 1 and 3 of ``pattern`` at
+sf_cold, 1.32 V, LOWV = 0, two mismatch samples, run with ``signoff sim`` on a configuration
+holding only that row) left 5 and 6 of the 256 cells unwritten in sample 1 with C1 4.5 x
+5.55 um, and 1, 3, 3 and 4 cells in its four runs with C1 4.5 x 6.0 um, where the standard
+dip already stood 0.2 point under its ceiling. The same quarters at 0.90 V, LOWV = 1, three
+samples, left none. *Cause.* With a 0.15/0.7 um access device and the kit's pull-up, the
+unassisted write does not complete at 1.32 V, so every cell of the standard range is written
+by the kick alone, and the weakest of 256 needs more than the window gives. In ``nbl``,
+samples 11 and 17 at sf_cold, 1.32 V, were not written at 11.9 % and were written at 12.3 %.
+*Fix.* The access device is 0.15/0.5 um (cell ratio 1.67). Probes of the same two samples
+with it wrote both at a 10.6 % dip, and the level at word-line fall at ff_hot rose slightly
+(9.64 against 9.46 % at the same C1), because the cell flips sooner. The bitcell's gate
+poly is 0.2 um shorter on the bit-line side; the cell keeps its 2.89 x 1.88 um pitch and the
+column passes DRC and LVS. With it and the final capacitors, both project rows leave no cell unwritten: 0
+cells in each of the ten runs (quarters 1 and 3; three samples at 0.90 V, LOWV = 1, and two
+at 1.32 V, LOWV = 0, all at sf_cold), 454 to 516 CPU-s each with eight runs side by side.
+The half-selected SNM falls from 109.4 to 80.6 mV at fs_hot, 0.90 V, mean - 3 sigma (limit
+60 mV, ``signoff sim signoff/mausel.toml halfsel``), with no half-selected or unaccessed cell
+flipped (``halfsel`` and ``unaccessed``, every row's corners and samples).
+
+Offset sigma over its limit after the cell and driver changes
+-------------------------------------------------------------
+
+*Failed.* After the kick node's pMOS capacitors, the new C1 and C2 and the 0.5 um access
+device, ``signoff sim signoff/mausel.toml offset`` gave 12.67 mV sigma over 30 samples at tt,
+1.2 V (limit 12 mV), with a mean of +38 mV, where it had given 10.02 mV and +25 mV before.
+*Cause.* Two things. The new top row of the write driver carried NEG's Metal4 spine up
+beside the RBLB read line, 2.95 fF from RBLB to NEG against 0.08 fF from RBL, so the read
+lines were 9.2 and 12.3 fF; that moved the mean. And the sigma itself depends on the draw:
+the added devices changed the order of the netlist and with it signoff's mismatch draws of
+the amplifier, and a second seed shows how far the estimate moves (below).
+
+*Attempts* (``signoff sim signoff/mausel.toml offset``, 30 samples at tt, 1.2 V, extracted
+column, sigma and mean of the samples):
+
+#. Input pair 3/0.3 um and 3/0.25 um (was 3/0.17): 12.33 and 12.90 mV, so the input pair
+   is not what sets the spread. Withdrawn.
+#. No Metal4 spine of the write driver within one pitch of either read line: RBLB to NEG
+   1.23 fF, read lines 9.2 and 10.8 fF, mean back to +26.1 mV, sigma 12.72 mV. Kept.
+#. Latch nMOS 2/0.4 um (was 2/0.2): 12.95 mV, and the column's own read in ``signoff run
+   signoff/column.toml`` failed, since the three-device stack lost its headroom. Withdrawn.
+#. Latch pMOS 1/0.6 um (was 1/0.3): 11.89 mV, mean -4.2 mV. Kept.
+#. Reset pMOS 0.4/0.26 and 0.3/0.26 um (were at 0.13 um): 11.39 mV, mean -2.7 mV. Kept.
+
+*Status.* The row is met on the project's seed at 11.39 mV, but with ``--seed 2`` the same
+design gives 15.56 mV (17.37 mV after attempt 4 alone), so the verdict hangs on the draw and
+the drawn amplifier's true spread is above the limit; the schematic amplifier gave 7.38 mV.
+The extracted inner nets carry 7 to 10 fF each and slow the latch, so the reset and latch
+devices, whose spread the schematic barely felt, now count. The item stands in
+``signoff/pending`` (``sa-offset-draw``); the next steps are the mirrored placement of the
+two halves and larger latch and reset devices with the access time re-checked. The longer latch
+pMOS costs access time: ``signoff sim signoff/mausel.toml access --corner ss_cold,tt,ff_hot``
+gives t_access_std 3.963 ns at ss_cold, 85 C, 1.08 V (limit 4 ns, 3.838 ns before) and
+t_access_low 6.456 ns at ss_cold, 0 C, 0.90 V (limit 7 ns, 6.252 ns before).

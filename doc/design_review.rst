@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each
 finding below came with a failing case worked by hand, and the plan was changed to fix it.
-The second table holds the cases that a later reading of the plan raised, and the third the
-findings on the first cut. The last column names the run or test that covers each case today;
+The second table holds the cases that a later reading of the plan raised, the third the
+findings on the first cut, and the fourth the findings on the drawn column. The last column names the run or test that covers each case today;
 "open" means no run covers it yet.
 
 Findings on the plan
@@ -238,5 +238,127 @@ on the pattern deck. Rows marked "open" are not fixed yet.
        4.7 % of VDD at ss_cold, 1.08 V, and 9.1 % at 0.90 V when the word line rises, and the
        plate falls 0.27 and 0.51 ns after it (design notes, "Drawn column slower than its
        schematic"): open.
-     - ``nbl`` prints ``kick_after_wl_ns`` and ``line_at_wl_rise_pct``; rows nbl_depth_std,
-       nbl_depth_low and wl_crit
+     - The replica is gone: the kick now leads the word line (finding 29 below). ``nbl`` prints
+       ``kick_lead_ns``, ``line_at_kick_pct`` and ``line_at_wl_rise_pct``; rows
+       nbl_depth_std, nbl_depth_low and wl_crit
+
+Findings on the drawn column
+----------------------------
+
+The column drawn and extracted was read against the specification and the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The drawn pair's bit lines were loaded twice: the bit slice added 11 fF on bl0 and blb0,
+       which the extracted column already carries as 10.92 and 10.58 fF of wire.
+     - serious
+     - The two loads are removed; the second pair's estimate stays. The cost is in the design
+       notes ("Bit lines of the drawn pair loaded twice").
+     - ``tests/test_loads.py`` (``spice/loads.py`` on a fresh extraction of the column)
+   * - 23
+     - The offset row ran on the schematic amplifier, precharge and mux.
+     - serious
+     - ``offset`` splits the extracted column's own bit lines with every word line low. It then
+       found a systematic offset of -140 mV from the drawn amplifier's wire; the amplifier's
+       spines were re-placed (+26 mV now, design notes "Sense amplifier offset on the drawn
+       column").
+     - row sa_offset_sigma; the residual offset: open, ``sa-systematic-offset`` in
+       ``signoff/pending``
+   * - 24
+     - The assist did not halve WL_crit: the kick came as the word line reached VDD, after most
+       cells had flipped.
+     - serious
+     - The kick leads the word line (finding 29). ``wlcrit`` at sf_cold, 0.90 V, 30 samples,
+       mean + 3 sigma: 0.370 ns assisted against 0.481 ns unassisted (ratio 0.769), and 0.384
+       against 0.482 ns with ``--seed 2`` (0.796). With the 0.7 um access device one draw had
+       held a slow cell (ratio 0.245) and another none (0.565).
+     - row wl_crit, goal wl_crit_ratio (unmet, in ``signoff/pending``); the cell sweep: open
+   * - 25
+     - The bitcell rule I_PG/I_PU predicted none of the write behaviour.
+     - serious
+     - ``sizing/bitcell.py`` prints I_PG/I_PU for reference only and no longer passes or fails
+       the cell on it; the cell is judged by the rows under mismatch (finding 30). The sweep
+       of the pull-up and access device is not done.
+     - open, ``cell-sweep`` in ``signoff/pending``
+   * - 26
+     - ``wlcrit`` fired its kick from a fixed delay measured once.
+     - serious
+     - The assisted search takes NBLF from the macro's ``timing`` block; only the word line's
+       width is the bench's. The bench prints the plate's lead on the word line: 0.506 ns mean
+       over 30 samples at sf_cold, 0.90 V, against 0.520 ns in ``nbl`` at the same point.
+     - ``wlcrit`` prints kick_lead_ns, wl_rise_ns and plate_fall_ns
+   * - 27
+     - The drawn periphery is 11.4 um wide against a bit slice of 5.78 um, so a drawn macro
+       would be about twice as wide as its array.
+     - moderate
+     - After the specification's parts are built.
+     - open
+   * - 28
+     - The crossing runs were made before the drawn column went in place.
+     - moderate
+     - ``make crossings`` again after the repairs.
+     - ``doc/crossings.rst``
+   * - 29
+     - The kick window could not be met as first written.
+     - serious
+     - The write word line runs from t3 to t6 (reads t1 to t4), the kick from t2 to t8. The
+       plate falls 0.25 to 0.66 ns before the word line's 50 % rise, and the line and NEG stand
+       within 1.94 % of VDD of VSS when the clamp opens, at every corner and both ranges.
+     - ``nbl`` prints kick_lead_ns, line_at_kick_pct and neg_at_kick_pct
+   * - 30
+     - The revised bitcell row asked for a nominal ratio that no pull-up can give.
+     - serious
+     - The cell is to be judged by the binding statistics.
+     - rows wl_crit and nbl_written_std, goal wl_crit_ratio; the sweep: open
+   * - 31
+     - A minimum-area access device has a large Vt sigma, so the weakest of 256 cells loses the
+       standard kick's gain.
+     - serious
+     - The written flag is judged at 1.32 V over 30 samples at ff_hot and sf_cold.
+     - row nbl_written_std; the second seed: open
+   * - 32
+     - A stronger cell drains the held kick faster.
+     - serious
+     - The node is sized for the flip's charge: two pMOS gate capacitors (92 fF) on NEG and C1,
+       C2 scaled with them (design notes, "Depth out of its window once the kick led the word
+       line").
+     - rows nbl_depth_std and nbl_depth_low
+   * - 33
+     - The energy plan could not reach 2 pJ as written.
+     - serious
+     - Not yet done.
+     - row energy: open
+   * - 34
+     - Once the line is at VSS before the kick, the depth settles at C1/C_total, over both
+       ceilings.
+     - serious
+     - C1 and C2 centred again on the settled kick with the larger node and a 0.5 um access
+       device: 9.05 to 12.94 % and 13.01 to 18.91 % (``signoff sim signoff/mausel.toml
+       nbl``), more than one point from each end.
+     - rows nbl_depth_std and nbl_depth_low
+   * - 35
+     - The benches other than ``pattern`` take more CPU time than planned.
+     - moderate
+     - The budget is restated with 100 minutes as the bound.
+     - CI duration in the README
+   * - 36
+     - The macro lost a write under mismatch at sf_cold, 0.90 V.
+     - serious
+     - Project rows pattern_write_low_mismatch (three samples at 0.90 V) and
+       pattern_write_std_mismatch (two samples at 1.32 V) write both patterns over the whole
+       array and check every cell.
+     - rows pattern_write_low_mismatch and pattern_write_std_mismatch
+   * - 37
+     - The line that carries a 1 floated during a write and drooped to 0.52 V.
+     - serious
+     - A cross-coupled pMOS keeper in the precharge holds the higher line at VDD: 99.3 to 99.5
+       % of VDD at word-line fall.
+     - ``nbl`` prints high_at_wl_fall_pct; the writing quarters under mismatch

@@ -24,7 +24,7 @@ RBL_TRACK = (0.30, 0.525)
 WRITE_JOIN = (0.79, 1.02)
 
 # Supply spines: offset from the right-hand spine, step height in the driver, rail centres to join
-SUPPLY_JOINS = [(periphery.PITCH, 5.0, 10.17, 10.2), (0, 5.6, 6.66, 18.22)]
+SUPPLY_JOINS = [(periphery.PITCH, 2.44, 7.61, 10.2), (0, 3.04, 4.10, 18.22)]
 
 PORTS = {
     "write_driver": ("D", "WEN", "NBLF", "LOWV", "VDD", "VSS"),

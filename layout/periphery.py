@@ -24,6 +24,7 @@ SUPPLIES = ("VDD", "VSS")
 RBL_X, WBL_X, WBLB_X, RBLB_X = 0.51, 0.92, 1.97, 2.38
 
 WRITE_DRIVER_ROWS = [
+    ("p", "XCM1 XCM2"),
     ("p", "XDBP XWBP XGLP1 XGLP2 XGRP1 XGRP2 XCKP"),
     ("n", "XDBN XWBN XGLN1 XGLN2 XGRN1 XGRN2 XCKN"),
     ("p", "XFWP XP1P XP2P1 XP2P2"),
@@ -31,13 +32,16 @@ WRITE_DRIVER_ROWS = [
 ]
 
 SENSE_AMP_ROWS = [
-    ("n", "XDUML XINA1 XINB1 XINB2 XINA2 XDUMR XTAIL"),
-    ("n", "XCNA XCNB XISN XIRN XISBN XIRBN"),
+    ("n", "XDUML XINA1 XINB1 XINB2 XINA2 XDUMR"),
+    ("n", "XCNA XCNB XISN XIRN XISBN XIRBN XTAIL"),
     ("p", "XCPA XCPB XRSN XRSP XRDN XRDP"),
     ("p", "XISP XIRP XISBP XIRBP XQBP XQP"),
     ("p", "XSPA XSPB XRPA XRPB"),
     ("n", "XSNA XSNB XRNA XRNB XQBN XQN"),
 ]
+
+# The two halves' spines mirror about TAIL, so that each side of the latch sees the same neighbours
+SENSE_AMP_SPINES = ("SETB", "SET", "SN", "DN", "TAIL", "DP", "SP", "RESET", "RESETB")
 
 PCELL_SCRIPT = r"""
 import os, sys
@@ -221,31 +225,36 @@ class Row:
 
 
 def cap_field(devices, width):
-    """Corners of the three cap_cmim: the ballast at the top right, C2 and C1 side by side under it."""
-    c1, c2, cb = (float(devices[name][2]) for name in ("XC1", "XC2", "XCB"))
+    """Corners and sizes (x, y) of the three cap_cmim: the ballast at the top right, C2 and C1 side by side under it."""
+    (c1, h1), (c2, h2), (cb, hb) = (cap_size(devices, name) for name in ("XC1", "XC2", "XCB"))
     right, top = width - 0.1, 0.2
     left = right - max(cb + 1.2, c1 + c2 + 3.0)
-    tier_top = top - cb - 1.2 - 0.4
-    ballast = (right - cb - 0.6, top - cb - 0.6)
-    second = (left + 0.6, tier_top - 0.6 - c2)
-    first = (right - 0.6 - c1, tier_top - 0.6 - c1)
-    return {"XCB": (ballast, cb), "XC1": (first, c1), "XC2": (second, c2)}
+    tier_top = top - hb - 1.2 - 0.4
+    ballast = (right - cb - 0.6, top - hb - 0.6)
+    second = (left + 0.6, tier_top - 0.6 - h2)
+    first = (right - 0.6 - c1, tier_top - 0.6 - h1)
+    return {"XCB": (ballast, (cb, hb)), "XC1": (first, (c1, h1)), "XC2": (second, (c2, h2))}
+
+
+def cap_size(devices, name):
+    """Width (x) and length (y) of a cap_cmim, in um."""
+    return float(devices[name][2]), float(devices[name][3])
 
 
 def draw_caps(cell, devices, field, spines, points):
     shapes = []
-    for name, ((x, y), size) in field.items():
-        cell.add(gdstk.Reference(pcell("cmim", w=f"{size}u", l=f"{size}u"), (x, y)))
-    (_, ballast_y), ballast = field["XCB"]
-    (x1, y1), c1 = field["XC1"]
-    (x2, y2), c2 = field["XC2"]
+    for name, ((x, y), (w, h)) in field.items():
+        cell.add(gdstk.Reference(pcell("cmim", w=f"{w}u", l=f"{h}u"), (x, y)))
+    (_, ballast_y), (_, ballast) = field["XCB"]
+    (x1, y1), (c1, h1) = field["XC1"]
+    (x2, y2), (c2, h2) = field["XC2"]
 
     # Join the top plates and take them down to Metal4 below C2.
     # Cover each MIM with TopMetal1, because a small cap's own plate is under the TopMetal1 width.
     neg = devices["XC1"][1][0]
-    rect(shapes, TM1, x2, max(y1 + c1, y2 + c2) - 1.0, x1 + c1, ballast_y + 1.0)
-    rect(shapes, TM1, x1, y1, x1 + c1, y1 + c1)
-    rect(shapes, TM1, x2, y2, x2 + c2, y2 + c2)
+    rect(shapes, TM1, x2, max(y1 + h1, y2 + h2) - 1.0, x1 + c1, ballast_y + 1.0)
+    rect(shapes, TM1, x1, y1, x1 + c1, y1 + h1)
+    rect(shapes, TM1, x2, y2, x2 + c2, y2 + h2)
     island_x, island_y = spines[neg], y2 - 1.2
     rect(shapes, TM1, island_x - 0.82, island_y - 0.82, island_x + 0.82, y2 + 1.0)
     square(shapes, TOPVIA1, island_x, island_y, 0.42)
@@ -272,11 +281,12 @@ def draw_caps(cell, devices, field, spines, points):
     return min(island_y - 0.82, y1 - 0.6)
 
 
-def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=False):
+def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=False, order=()):
     """Rows from the top down with Metal4 spines over them and the supply spines on Metal2 at the right.
 
     top_ports gives the x of each port on the top edge. Spines keep one pitch away from those
-    places and from the places in keep_clear.
+    places and from the places in keep_clear. The nets in order take the first free slots from
+    the left, in that order; the others then go near their pins.
     """
     cell = gdstk.Cell(name)
     rows = [Row(kind, names.split(), devices) for kind, names in rows]
@@ -284,7 +294,7 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
     # Size the cell and set the fixed spines
     width = max(row.right for row in rows) + 0.15 + PITCH + 0.45
     if caps:
-        c1, c2, cb = (float(devices[name][2]) for name in ("XC1", "XC2", "XCB"))
+        (c1, _), (c2, _), (cb, _) = (cap_size(devices, name) for name in ("XC1", "XC2", "XCB"))
         width = max(width, cb + 1.9, c1 + c2 + 3.7)
     spines = {"VSS": width - 0.45, "VDD": width - 0.45 - PITCH, **top_ports}
     fixed = [*top_ports.values(), *keep_clear]
@@ -301,11 +311,13 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
     ranges = {}
     if caps:
         for cap in ("XC1", "XC2"):
-            (x, _), size = field[cap]
+            (x, _), (size, _) = field[cap]
             ranges[devices[cap][1][1]] = (x - 0.4, x + size + 0.4)
         # Keep the TopMetal1 drop under C2 1.64 um clear of the C1 plate
-        (x, _), size = field["XC2"]
+        (x, _), (size, _) = field["XC2"]
         ranges[devices["XC2"][1][0]] = (x + 0.1, x + size - 0.7)
+    for net, x in zip(order, [x for x in slots if x not in spines.values()]):
+        spines[net] = x
     wanted = [net for net in rows_of if net not in spines and (len(rows_of[net]) > 1 or net in ranges)]
     wanted.sort(key=lambda net: (net not in ranges, ranges[net][1] - ranges[net][0] if net in ranges else 0,
                                  sum(xs[net]) / len(xs[net])))
@@ -373,8 +385,10 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
 
 def write_driver():
     devices = read_netlist("write_driver")
+    # The read lines pass over the driver on Metal4, so no spine runs beside them
+    clear = [x + step for x in (RBL_X, RBLB_X) for step in (-PITCH, 0, PITCH)]
     return draw_block("write_driver", devices, WRITE_DRIVER_ROWS, {"WBL": WBL_X, "WBLB": WBLB_X},
-                      ["D", "WEN", "NBLF", "LOWV"], keep_clear=(RBL_X, RBLB_X), caps=True)
+                      ["D", "WEN", "NBLF", "LOWV"], keep_clear=clear, caps=True)
 
 
 def sense_amp():
@@ -384,7 +398,7 @@ def sense_amp():
     for name in ("XDUML", "XDUMR"):
         devices[name] = ("sg13_lv_nmos", ["VSS"] * 4, "3", "0.17")
     return draw_block("sense_amp", devices, SENSE_AMP_ROWS, {"RBL": RBL_X, "RBLB": RBLB_X}, ["SAE", "Q"],
-                      keep_clear=(WBL_X, WBLB_X))
+                      keep_clear=(WBL_X, WBLB_X), order=SENSE_AMP_SPINES)
 
 
 def main():

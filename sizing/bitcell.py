@@ -265,13 +265,16 @@ def main():
     minimum = all(w >= 0.15 and l >= 0.13 for w, l in sizes.values())
     worst_on = max(crit["tt", ASSIST], crit["sf_cold", ASSIST])
     worst_off = max(crit["tt", 0.0], crit["sf_cold", 0.0])
+    # The write is not judged here. I_PG/I_PU and the nominal WL_crit ratio predicted neither the
+    # unassisted tail at 0.90 V nor the lost writes at 1.32 V; the cell is judged by signoff's
+    # rows under mismatch: wl_crit, the goal wl_crit_ratio, nbl_written_std and the writing
+    # quarters of pattern. The figures above are printed for reference only.
+    kit.say(f"\nfor reference: I_PG/I_PU {ratio['sf_cold']:.2f} at sf_cold, nominal WL_crit "
+            f"{worst_on:.3f} ns assisted against {worst_off:.3f} ns unassisted")
     checks = [
         ("W >= 0.15 um, L >= 0.13 um", minimum),
         (f"area {area:.2f} um2 <= 6", area <= 6),
         (f"cell ratio {cell_ratio(sizes):.2f} in 1.5 to 2.5", 1.5 <= cell_ratio(sizes) <= 2.5),
-        (f"I_PG/I_PU {ratio['sf_cold']:.2f} <= 1.8 at sf_cold", ratio["sf_cold"] <= 1.8),
-        (f"assisted WL_crit {worst_on:.3f} ns <= 1.0 (nominal, no mismatch)", worst_on <= 1.0),
-        (f"assisted / unassisted {worst_on / worst_off:.2f} <= 0.5 (nominal)", worst_on / worst_off <= 0.5),
         (f"read SNM at tt {snm['tt'][0]:.1f} mV >= 60 (nominal)", snm["tt"][0] >= 60),
     ]
     kit.say("\nchecks")

@@ -3,10 +3,8 @@
 XCOL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB RSELB0 WSEL0 D WEN NBLF LOWV SAE Q rbl rblb wbl wblb bl0 blb0 VDD VSS column
 XPAIR1 bl1 blb1 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PREB rbl rblb wbl wblb RSELB1 WSEL1 VDD VSS colpair
 
-* bit-line wire of both pairs, as Magic extracts it on the drawn pair (10.9 and 10.6 fF)
-* The drawn pair's schematic holds no wire load, so that it matches the layout.
-XWBL0 bl0 VSS cparasitic c=11f
-XWBLB0 blb0 VSS cparasitic c=11f
+* bit-line wire of the second pair, as Magic extracts it on the drawn one (10.9 and 10.6 fF)
+* The drawn pair's lines carry their extracted wire already, so they get no estimate here.
 XWBL1 bl1 VSS cparasitic c=11f
 XWBLB1 blb1 VSS cparasitic c=11f
 

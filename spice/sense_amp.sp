@@ -13,14 +13,14 @@ XINB2 DP RBLB TAIL VSS sg13_lv_nmos w=3u l=0.17u $ same as XINA1
 * cross-coupled pair
 XCNA SN SP DN VSS sg13_lv_nmos w=2u l=0.2u $ short L for headroom in the three-device stack at 0.9 V, longer L was slower and gave no less offset
 XCNB SP SN DP VSS sg13_lv_nmos w=2u l=0.2u $ same as XCNA
-XCPA SN SP VDD VDD sg13_lv_pmos w=1u l=0.3u $ restores the losing side, matched like XCNA
-XCPB SP SN VDD VDD sg13_lv_pmos w=1u l=0.3u $ same as XCPA
+XCPA SN SP VDD VDD sg13_lv_pmos w=1u l=0.6u $ restores the losing side; 0.6 um against 0.3 um took the drawn amplifier from 12.7 to 11.9 mV sigma and +26 to -4 mV mean
+XCPB SP SN VDD VDD sg13_lv_pmos w=1u l=0.6u $ same as XCPA
 
 * reset while SAE is low
-XRSN SN SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ restores SN within the precharge phase
-XRSP SP SAE VDD VDD sg13_lv_pmos w=0.4u l=0.13u $ same as XRSN
-XRDN DN SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ clears the charge left on DN so no read remembers the last
-XRDP DP SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ same as XRDN
+XRSN SN SAE VDD VDD sg13_lv_pmos w=0.4u l=0.26u $ restores SN within the precharge phase; twice the minimum length for about 30 % less Vt spread at SAE, 11.9 to 11.4 mV sigma
+XRSP SP SAE VDD VDD sg13_lv_pmos w=0.4u l=0.26u $ same as XRSN
+XRDN DN SAE VDD VDD sg13_lv_pmos w=0.3u l=0.26u $ clears the charge left on DN so no read remembers the last
+XRDP DP SAE VDD VDD sg13_lv_pmos w=0.3u l=0.26u $ same as XRDN
 
 * isolation inverters
 * The latch must not load SN and SP directly, because its input capacitance follows the stored

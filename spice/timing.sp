@@ -32,16 +32,21 @@ XU7P m7 t6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XU7N m7 t6 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 XU7Q t7 m7 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
 XU7M t7 m7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XU8P m8 t7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XU8N m8 t7 VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+XU8Q t8 m8 VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XU8M t8 m8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * parallel clear
 * Each unit's middle node is pulled up as soon as ACT falls, so the units clear together and
-* t7 falls about 0.9 ns after ACT at ss 0.9 V.
+* t8 falls about 0.9 ns after ACT at ss 0.9 V.
 XCL2 m2 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ outruns the 0.5 um pull-down still on
 XCL3 m3 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCL4 m4 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCL5 m5 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCL6 m6 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCL7 m7 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XCL8 m8 ACT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * write select, inverse for the gates below
 XWBP web WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -71,15 +76,29 @@ XWE6 wen0b wen0 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XWE7 WEN wen0b VDD VDD sg13_lv_pmos w=2u l=0.13u $ 8 write drivers and the write mux decode
 XWE8 WEN wen0b VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* word line from t1 to t4 for a read and a write
+* word line from t1 to t4 on a read and from t3 to t6 on a write
+* The write word line starts two units late, so that the line is at VSS and the kick has
+* fallen before it rises, and it stays open as long as a read's.
 XRX1 rdx t4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ fast inverse of t4, the slow m5 would add half a unit
 XRX2 rdx t4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XWL1 wlenb t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t1, rdx)
-XWL2 wlenb rdx VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XWL4 wlenb t1 wl1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XWL6 wl1 rdx VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XWL7 WLEN wlenb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ four predecoder gates
-XWL8 WLEN wlenb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XWX1 wrx t6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ fast inverse of t6
+XWX2 wrx t6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XWR1 rdw t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t1, rdx, web), the read's window
+XWR2 rdw rdx VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWR3 rdw web VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWR4 rdw t1 rw1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XWR5 rw1 rdx rw2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XWR6 rw2 web VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XWW1 wrw t3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t3, wrx, WE), the write's window
+XWW2 wrw wrx VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWW3 wrw WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWW4 wrw t3 ww1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XWW5 ww1 wrx ww2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XWW6 ww2 WE VSS VSS sg13_lv_nmos w=0.45u l=0.13u
+XWL1 WLEN rdw VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ NAND of the two windows drives four predecoder gates
+XWL2 WLEN wrw VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+XWL3 WLEN rdw wl1 VSS sg13_lv_nmos w=1.2u l=0.13u $ series pair, twice the single width
+XWL4 wl1 wrw VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * sense enable from t4 on a read
 * SAE waits for m5, one chain unit later than m4, because from m4 the split at SAE was
@@ -93,32 +112,23 @@ XSA6 sae0b sae0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XSA7 SAE sae0b VDD VDD sg13_lv_pmos w=2u l=0.13u $ 8 sense amplifier tails
 XSA8 SAE sae0b VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* kick start, a light copy of the decoder path
-* Four stages and a quarter of a word line's load put the plate's fall, after the write
-* driver's clamp, fire and plate stages, where the word line reaches VDD.
-XRP1P r1 t1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRP1N r1 t1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRP2P r2 r1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRP2N r2 r1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRP3P r3 r2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XRP3N r3 r2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XRP4P t1r r3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XRP4N t1r r3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XRPW t1r VSS cparasitic c=12f $ a quarter of a word line, sets the kick's lag
-
-* kick from t1r to t6 on a write, so the clamp closes after the word line falls
-XNB1 nblfb t1r VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t1r, m7, WE)
-XNB2 nblfb m7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* kick from t2 to t8 on a write
+* t2 leaves the line a unit and a half from the driver enable to reach VSS before the clamp
+* opens, and the plate then falls a unit before the word line rises. The decoder takes about
+* 1.5 ns at ss 0.9 V to close a word line after t6, so the kick lasts to t8 and the clamp
+* closes after the word line has fallen.
+XNB1 nblfb t2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NAND(t2, doneb, WE)
+XNB2 nblfb doneb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNB3 nblfb WE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNB4 nblfb t1r nb1 VSS sg13_lv_nmos w=0.45u l=0.13u
-XNB5 nb1 m7 nb2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNB4 nblfb t2 nb1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XNB5 nb1 doneb nb2 VSS sg13_lv_nmos w=0.45u l=0.13u
 XNB6 nb2 WE VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 XNB7 NBLF nblfb VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ 8 clamp-gate inverters
 XNB8 NBLF nblfb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * end of access
-XDN1 doneb t7 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XDN2 doneb t7 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XDN1 doneb t8 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XDN2 doneb t8 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XDN3 DONE doneb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XDN4 DONE doneb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends timing

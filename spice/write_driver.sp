@@ -38,8 +38,13 @@ XP2N2 p2mid LOWV VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * coupling and ballast capacitors
 * The written cell drains the kick through its pass gate and pull-down for as long as the word
-* line stays high, so the node is made large against that current and the kick scaled with it.
-XC1 neg plate1 cap_cmim w=4.76u l=4.76u $ 34 fF, about 13 % of the 250 fF node with its drawn wire, the standard range kick
-XC2 neg plate2 cap_cmim w=2.67u l=2.67u $ 11 fF, the low range's extra 5 %
-XCB neg VSS cap_cmim w=9.3u l=9.3u $ 130 fF ballast, holds the level at word-line fall within a tenth of the dip against the written cell's drain
+* line stays high, and the flip itself dumps the cell's charge into the line. The level at
+* word-line fall is the dip less that charge over the node, so the node is made large against it
+* and the kick scaled with it. MIM sets C1 and C2, which must track the node; the pMOS pair under
+* the capacitors adds node capacitance at ten times the MIM's density, with its channel held at VDD.
+XC1 neg plate1 cap_cmim w=4.5u l=5.6u $ 39 fF, about 13 % of the node, the standard range kick; tall, so that C1 and C2 fit the width
+XC2 neg plate2 cap_cmim w=3.0u l=4.2u $ 19 fF, the low range's extra 5 to 6 %
+XCB neg VSS cap_cmim w=9.3u l=9.3u $ 131 fF ballast, sets the column's width
+XCM1 VDD neg VDD VDD sg13_lv_pmos w=3u l=1.25u $ 46 fF of gate at every corner, inverted while neg is near VSS; a short channel keeps it fast enough for the kick
+XCM2 VDD neg VDD VDD sg13_lv_pmos w=3u l=1.25u $ same as XCM1
 .ends write_driver

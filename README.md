@@ -4,8 +4,10 @@ Mausel is a 32-word by 8-bit single-port 6T SRAM hard macro for IHP SG13G2, buil
 sg13_lv devices. It runs from one supply in two ranges that the LOWV pin selects: the standard
 range (1.08 to 1.32 V, LOWV = 0) and the low range (0.90 to 1.08 V, LOWV = 1), both over 0 to
 85 C. Writes use a negative bit-line assist: after the write driver pulls a bit line to VSS, a
-cap_cmim capacitor kicks it below VSS, which shortens the word-line pulse that flips the cell.
-LOWV adds a second capacitor for a deeper kick in the low range.
+cap_cmim capacitor kicks it below VSS before the word line rises, which shortens the word-line
+pulse that flips the cell, and holds it there until the word line has fallen. LOWV adds a
+second capacitor for a deeper kick in the low range. A cross-coupled keeper holds the other
+bit line at VDD through the write.
 
 Every analog block is a transistor circuit, the control logic is the kit's standard cells, and
 one column (16 bitcells, precharge, mux leg, write driver and sense amplifier) is drawn and
@@ -110,26 +112,29 @@ the drawn wire of the column and the write driver's gates sized for it.
 ## Layout
 
 The column is drawn by `layout/column.py` with gdstk from three parts: the pair of 16
-bitcells with its ties, precharge and mux leg (`layout/colpair.py`, polygons), and the write
-driver and sense amplifier (`layout/periphery.py`, the kit's MOS and cap_cmim PCells). The
-sense amplifier sits at the bottom, the write driver above it with its three MIM capacitors
-over its transistors, and the pair on top. `signoff run signoff/column.toml` judges DRC (the
-kit's KLayout deck), LVS, the extracted netlist and a read of the column alone.
+bitcells with its ties, precharge, keeper and mux leg (`layout/colpair.py`, polygons), and the
+write driver and sense amplifier (`layout/periphery.py`, the kit's MOS and cap_cmim PCells).
+The sense amplifier sits at the bottom, the write driver above it with its three MIM
+capacitors over its transistors and its two pMOS kick-node capacitors in its top row, and
+the pair on top. `signoff run signoff/column.toml` judges DRC (the kit's KLayout deck), LVS,
+the extracted netlist and a read of the column alone. The figures below come from `signoff
+run signoff/column.toml` (areas) and `signoff extract signoff/column.toml CELL` (wire, the sum
+of the extracted wire capacitors) on the committed layout.
 
 | Cell | Size | Area (signoff) | Wiring (Magic) |
 |---|---|---|---|
 | bitcell (pitch) | 2.89 x 1.88 um | 5.43 um2 | |
-| colpair | 2.89 x 37.27 um | 118.5 um2 | 57.7 fF |
-| write_driver | 11.34 x 17.06 um | 193.5 um2 | 71.4 fF |
-| sense_amp | 11.52 x 18.74 um | 215.9 um2 | 67.1 fF |
-| column | 11.52 x 73.07 um | 852.4 um2 | 208.1 fF |
+| colpair | 2.89 x 38.77 um | 123.3 um2 | 57.9 fF |
+| write_driver | 11.34 x 19.01 um | 215.6 um2 | 78.5 fF |
+| sense_amp | 11.42 x 19.28 um | 220.2 um2 | 71.6 fF |
+| column | 11.42 x 77.06 um | 891.2 um2 | 221.4 fF |
 
-Each bit line carries 10.9 fF (BL) and 10.6 fF (BLB) of extracted wire, which the schematic
-bit slice models as 11 fF. The read lines pass the write driver on Metal4 and carry 9.6 and
-10.0 fF, and the write driver's inner nets 5 to 13 fF each, for which its gates were sized
-up (`doc/design_notes.rst`, "Drawn column slower than its schematic"). In that same
-`signoff run`, the column's read split after a 1.5 ns word-line pulse is 167.9 mV at its
-slowest corner. `signoff/mausel.toml` gives the column its layout, so every macro and slice
+Each bit line carries 11.5 fF (BL) and 11.1 fF (BLB) of extracted wire, which the schematic
+bit slice models as 11 fF on its second pair only (`tests/test_loads.py` fails if an estimate
+is put back on the drawn pair's lines). The read lines pass the write driver on Metal4 and
+carry 9.2 (RBL) and 12.3 fF (RBLB), and the write driver's inner nets 5 to 17 fF each, for
+which its gates were sized up (`doc/design_notes.rst`, "Drawn column slower than its
+schematic"). `signoff/mausel.toml` gives the column its layout, so every macro and slice
 bench runs the column as Magic's extracted netlist (its wire loads, not the schematic's);
 the second pair of each bit slice, the decoder, the timing block and the control logic stay
 schematic. signoff renamed the schematic's inner-net names where the column sits at a
@@ -155,8 +160,10 @@ make test     # build, draw the column, unit tests, the layout rule script, sign
 make crossings  # each block's shortest bench at the crossing corners, writes doc/crossings.rst
 ```
 
-The committed `doc/crossings.rst` is the run made with the schematic column, before the
-drawn column went in place; `make crossings` has not been repeated with the extracted column.
+The committed `doc/crossings.rst` is the `make crossings` run made with the extracted
+column on the committed design: 30 of its 35 cases pass, and `offset` misses its bound at
+five, from the drawn sense amplifier's systematic offset (`sa-systematic-offset` in
+`signoff/pending`).
 
 You also need KLayout with its Python module (for the kit's PCells and DRC deck), Magic and
 Netgen, and gdstk, which `.ci/run` installs from PyPI.
