@@ -6,8 +6,10 @@ ranges cross the process, temperature and passive corners. Slow devices are take
 the bottom of each range and fast devices hot at 0.90 V. The resistors and MIM capacitors
 are then turned against the transistors at 0.90 V and at the harder end of the standard
 range (1.32 V with fast devices, 1.08 V with slow ones). Each run is nominal, with no
-mismatch samples. The figures on this page come from the schematic netlists, in
-the runs of ``benches/crossings.py`` under ``build/crossings``.
+mismatch samples. In every run the column is its extracted layout and the rest of the
+macro its schematic, since ``signoff/mausel.toml`` gives the column its layout; signoff
+labels the runs "schematic" because the other cells are not drawn. The runs
+are those of ``benches/crossings.py`` under ``build/crossings``.
 
 You can repeat the runs with ``python3 benches/crossings.py`` from the project's root.
 The script calls ``signoff sim`` on ``signoff/crossings/crossings.toml``, two runs at a time,
@@ -91,56 +93,56 @@ Results
    * - Read path, CLK to Q
      - ``access``
      - ss_cold, 0.90 V, LOWV = 1
-     - * t_ns 4.933 (access time, ns)
+     - * t_ns 6.457 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold, 1.08 V, LOWV = 0
-     - * t_ns 2.94 (access time, ns)
+     - * t_ns 3.75 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_1.08v_lowv0/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot, 0.90 V, LOWV = 1
-     - * t_ns 2.831 (access time, ns)
+     - * t_ns 3.55 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * t_ns 2.841 (access time, ns)
+     - * t_ns 3.557 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot_rc_wcs --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * t_ns 1.565 (access time, ns)
+     - * t_ns 1.905 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot_rc_wcs --at vdd=1.32 --at lowv=0 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_1.32v_lowv0/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * t_ns 4.926 (access time, ns)
+     - * t_ns 6.437 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold_rc_bcs --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * t_ns 2.927 (access time, ns)
+     - * t_ns 3.74 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold_rc_bcs --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_1.08v_lowv0/access``
    * - Write driver
      - ``nbl``
      - ss_cold, 0.90 V, LOWV = 1
-     - * depth_pct 18.05 and 16.51 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 17.79 and 14.27 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -149,7 +151,7 @@ Results
    * - Write driver
      - ``nbl``
      - ss_cold, 1.08 V, LOWV = 0
-     - * depth_pct 12.89 and 12.15 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 12.66 and 10.01 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_std`` at least 8, at most 14 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -158,7 +160,7 @@ Results
    * - Write driver
      - ``nbl``
      - ff_hot, 0.90 V, LOWV = 1
-     - * depth_pct 16.04 and 14.44 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 16.91 and 13.08 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -167,7 +169,7 @@ Results
    * - Write driver
      - ``nbl``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * depth_pct 16.46 and 15.15 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 17.94 and 14.17 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -176,7 +178,7 @@ Results
    * - Write driver
      - ``nbl``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * depth_pct 11.09 and 11.03 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 12.37 and 9.863 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_std`` at least 8, at most 14 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -185,7 +187,7 @@ Results
    * - Write driver
      - ``nbl``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * depth_pct 17.74 and 15.65 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 16.48 and 12.9 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -194,7 +196,7 @@ Results
    * - Write driver
      - ``nbl``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * depth_pct 12.55 and 11.61 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 11.86 and 9.14 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_std`` at least 8, at most 14 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -203,56 +205,56 @@ Results
    * - Sense amplifier
      - ``offset``
      - ss_cold, 0.90 V, LOWV = 1
-     - * mv -2.391 (offset, mV)
+     - * mv -55.1 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
-     - pass
+     - fail
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ss_cold, 1.08 V, LOWV = 0
-     - * mv -0.03835 (offset, mV)
+     - * mv -6.736 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_1.08v_lowv0/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot, 0.90 V, LOWV = 1
-     - * mv -0.03841 (offset, mV)
+     - * mv -2.223 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * mv -0.03836 (offset, mV)
+     - * mv -1.392 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot_rc_wcs --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * mv -0.03866 (offset, mV)
+     - * mv 0.8209 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot_rc_wcs --at vdd=1.32 --at lowv=0 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_1.32v_lowv0/offset``
    * - Sense amplifier
      - ``offset``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * mv -2.395 (offset, mV)
+     - * mv -54.2 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
-     - pass
+     - fail
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold_rc_bcs --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * mv -0.03841 (offset, mV)
+     - * mv -7.562 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold_rc_bcs --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_1.08v_lowv0/offset``
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold, 0.90 V, LOWV = 1
-     - * snm_mv 181.6 (half-selected SNM, mV)
+     - * snm_mv 165.9 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -261,7 +263,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold, 1.08 V, LOWV = 0
-     - * snm_mv 231.7 (half-selected SNM, mV)
+     - * snm_mv 208.1 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -270,7 +272,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ff_hot, 0.90 V, LOWV = 1
-     - * snm_mv 167.5 (half-selected SNM, mV)
+     - * snm_mv 139.3 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -279,7 +281,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * snm_mv 167.2 (half-selected SNM, mV)
+     - * snm_mv 139.5 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -288,7 +290,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * snm_mv 250.4 (half-selected SNM, mV)
+     - * snm_mv 207.3 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -297,7 +299,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * snm_mv 181.2 (half-selected SNM, mV)
+     - * snm_mv 165.5 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -306,7 +308,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * snm_mv 231.8 (half-selected SNM, mV)
+     - * snm_mv 208.1 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -372,5 +374,5 @@ Results
 Failing cases
 -------------
 
-Every case meets its rows.
-
+* ``offset`` at ss_cold, 0.90 V, LOWV = 1 gives mv -55.1, so it misses ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run).
+* ``offset`` at ss_cold_rc_bcs, 0.90 V, LOWV = 1 gives mv -54.2, so it misses ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run).

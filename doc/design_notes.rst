@@ -406,6 +406,10 @@ on the schematic's load. *Status.* Open, one attempt (the drawn column itself). 
 steps are a shorter read-line route past the driver and a replica that carries the drawn
 read-line load.
 
+*Since.* With the 0.5 um access device (entry "Standard-range writes lost in the whole
+array"), the CI run of commit ee1f718 counts 0 bits in all 20 quarters at 0.85 V, so the
+stretch row is met.
+
 Offset bench unsettled at ss, 0.90 V
 ------------------------------------
 
@@ -559,9 +563,10 @@ Deleting every capacitor on the inner nets as well gave +5.7 mV.
 of 10.02 mV over 30 samples (row limit 12 mV), with the samples between +5.2 and +54.9 mV.
 The +26 mV that remains comes from the per-row Metal3 tracks, which the router packs from
 the left (SAE to DN 1.60 against 0.17 fF to DP in the second row, RBLB to TAIL 1.80 against
-0.64 fF). It eats a quarter of the 100 mV split that the pattern rows demand at SAE; a
-placement with the two halves mirrored row by row is the next step, and the item stands in
-``signoff/pending``.
+0.64 fF). It ate a quarter of the 100 mV split that the pattern rows demand at SAE. The
+longer latch pMOS and reset devices of the entry "Offset sigma over its limit after the cell
+and driver changes" took the mean to -2.7 mV at tt; a placement with the two halves mirrored
+row by row is still the next step.
 
 *Since.* ``make crossings`` on the drawn column found the same offset at the crossing
 corners (``doc/crossings.rst``): +24.1 to +29.8 mV at ss_cold, 1.08 V, and ff_hot, 0.90 V,
@@ -715,3 +720,25 @@ two halves and larger latch and reset devices with the access time re-checked. T
 pMOS costs access time: ``signoff sim signoff/mausel.toml access --corner ss_cold,tt,ff_hot``
 gives t_access_std 3.963 ns at ss_cold, 85 C, 1.08 V (limit 4 ns, 3.838 ns before) and
 t_access_low 6.456 ns at ss_cold, 0 C, 0.90 V (limit 7 ns, 6.252 ns before).
+
+``make crossings`` on this design (``doc/crossings.rst``) gives -7.6 to +0.8 mV with no
+mismatch at five of its seven cases, where the amplifier before attempts 4 and 5 gave +24 to
++57 mV. At ss_cold, 0.90 V (both passive corners), the bench reports -55.1 and -54.2 mV, but
+the trials near that figure left Q between the rails 2.8 ns after SAE, and the estimate from
+the latch's swing is -1.5 mV: the longer latch pMOS and reset devices resolve a split of a few
+millivolts more slowly than the bench waits. Reads in the macro split 100 mV or more at SAE,
+which the pattern rows check; the case stands in ``signoff/pending``.
+
+CI run of commit ee1f718
+------------------------
+
+The whole CI on a clean clone took 107 minutes on 8 cores, over the 100-minute bound. The
+ten writing quarters under mismatch were started last, after every other bench, and ran
+for about ten minutes on their own. In that run the assisted WL_crit (mean + 3 sigma of 30
+samples, 0.90 V) is 0.348 (tt), 0.480 (ss_cold), 0.276 (ff_hot), 0.377 (sf_cold) and
+0.313 ns (fs_hot), and the write word line at 0.90 V is open 1.25, 1.62, 1.04, 1.18 and
+1.35 ns (``nbl``, nominal), so it stays open at least twice the assisted WL_crit at every
+corner, with the kick held until after it falls. The energy reads 3.045 pJ there against
+2.996 pJ in the ``signoff sim`` made before the sense amplifier's latch and reset devices
+were lengthened, and t_access_std 3.964 ns.
+

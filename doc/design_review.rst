@@ -266,11 +266,11 @@ The column drawn and extracted was read against the specification and the revise
    * - 23
      - The offset row ran on the schematic amplifier, precharge and mux.
      - serious
-     - ``offset`` splits the extracted column's own bit lines with every word line low. It then
-       found a systematic offset of -140 mV from the drawn amplifier's wire; the amplifier's
-       spines were re-placed (+26 mV now, design notes "Sense amplifier offset on the drawn
-       column").
-     - row sa_offset_sigma; the residual offset: open, ``sa-systematic-offset`` in
+     - ``offset`` splits the extracted column's own bit lines with every word line low. It
+       then found a systematic offset of -140 mV from the drawn amplifier's wire; the
+       amplifier's spines were re-placed and its latch pMOS and reset devices lengthened:
+       mean -2.7 mV and sigma 11.39 mV at tt, but 15.56 mV with ``--seed 2`` (design notes).
+     - row sa_offset_sigma; the draw dependence: open, ``sa-offset-draw`` in
        ``signoff/pending``
    * - 24
      - The assist did not halve WL_crit: the kick came as the word line reached VDD, after most

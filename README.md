@@ -13,8 +13,8 @@ Every analog block is a transistor circuit, the control logic is the kit's stand
 one column (16 bitcells, precharge, mux leg, write driver and sense amplifier) is drawn and
 passes DRC and LVS. Every bench of the macro runs that column as its extracted netlist, and
 the rest as schematic. So built, the macro writes and reads the checkerboard and its inverse
-at every corner at 0.90 and 1.08 V; at the 0.85 V stretch point the drawn column's reads
-split under the 100 mV margin at ss_cold and sf_cold.
+at every corner at 0.85, 0.90 and 1.08 V, and writes both over the whole array under
+mismatch at sf_cold, 0.90 and 1.32 V.
 
 ## Block diagram
 
@@ -58,56 +58,55 @@ and 1.08 V and a 6 ns cycle at 1.2 V; a shorter cycle has not been simulated.
 
 ## Results
 
-All figures below were made by `signoff run signoff/mausel.toml` inside `.ci/run` on a clean
-clone of commit fdd0826 with an empty HOME, on 2026-12-24 from 20:30 to 21:58 UTC, with
-signoff's fixed mismatch seeds. In every bench the column (16 bitcells, precharge, mux leg,
-write driver and sense amplifier) runs as the netlist that Magic extracts from the drawn
-layout (see Layout); the second pair of each bit slice, the decoder, the timing block and the
-control logic are schematic, with estimated wire loads. signoff labels every row "on the
-schematic" because those cells have no layout yet, so the table says "extracted column".
-
-That run's verdict was SIGNOFF FAIL for one item alone: the stretch row pattern_085 stood in
-`signoff/pending` under signoff's key `mausel:spec:pattern_085`, and signoff counts a missed
-stretch row as a note, not a failure, so it asked for the row to be removed. The row now
-stands under the project's own key `pattern-085`, as the leakage stretch row does. The whole
-CI has not been run again since that change. Every other row not met was on the pending
-list, so that run would otherwise have read SIGNOFF OPEN. The worst point is the corner and
-supply where the figure sits.
+The figures below are from the CI run (`.ci/run`, which calls `make test`) on a clean
+clone of commit ee1f718 with an empty HOME, on 2026-12-25 from 08:07 to 09:54 UTC, with
+signoff's fixed mismatch seeds. In every bench the column (16 bitcells, precharge and
+keeper, mux leg, write driver and sense amplifier) runs as the netlist that Magic extracts
+from the drawn layout (see Layout); the second pair of each bit slice, the decoder, the
+timing block and the control logic are schematic, with estimated wire loads. signoff labels
+every row "on the schematic" because those cells have no layout yet, so the table says
+"extracted column". The run's verdict was SIGNOFF OPEN: every row not met (the energy, the
+goal wl_crit_ratio, and the rows of parts not built yet) stands in `signoff/pending`. The
+worst point is the corner and supply where the figure sits.
 
 | Row | Limit | Figure (extracted column) | Worst point | State |
 |---|---|---|---|---|
 | function_tt: words written and read, typical | 0 bits | 0 bits | tt, 1.2 V | met |
 | pattern_low: checkerboard and inverse, 0.90 V | 0 bits | 0 bits in 20 quarters | every corner | met |
 | pattern_std: checkerboard and inverse, 1.08 V | 0 bits | 0 bits in 20 quarters | every corner | met |
-| pattern_085: checkerboard and inverse, 0.85 V (stretch) | 0 bits | 64 bits in each of 4 reading quarters | ss_cold and sf_cold, 0.85 V | open |
-| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.728 ns | sf_cold | met |
-| wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 0.929 ns | sf_cold | met |
-| wl_crit_ratio (goal) | at most 0.5 | 0.784 | sf_cold | open |
-| nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 10.389 to 12.675 % | ff_hot 1.32 V, ss_cold 1.08 V | met |
-| nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 14.099 to 17.593 % | sf_cold 0.90 V, ss_cold 1.08 V | met |
+| pattern_085: checkerboard and inverse, 0.85 V (stretch) | 0 bits | 0 bits in 20 quarters | every corner | met |
+| pattern_write_low_mismatch (project row): both patterns written, every cell checked, 3 samples | 0 cells | 0 cells in 6 runs | sf_cold, 0.90 V | met |
+| pattern_write_std_mismatch (project row): the same, 2 samples | 0 cells | 0 cells in 4 runs | sf_cold, 1.32 V | met |
+| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.480 ns | ss_cold | met |
+| wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 0.593 ns | ss_cold | met |
+| wl_crit_ratio (goal) | at most 0.5 | 0.810 | ss_cold | open |
+| nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 9.076 to 12.961 % | ff_hot, ss_cold 1.32 V | met |
+| nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 13.078 to 19.000 % | ff_hot, ss_cold 1.08 V | met |
 | nbl_written_std (project row): written at 1.32 V, 60 samples | at least 1 | 1 in every sample | ff_hot, sf_cold | met |
 | unaccessed_flips_std, _low, _std_fs, _low_fs | 0 cells | 0 cells in 160 runs | ff_hot, fs_hot | met |
-| snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 109.4 mV | fs_hot | met |
+| snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 80.5 mV | fs_hot | met |
 | halfsel_flips | 0 cells | 0 cells in 150 runs | | met |
-| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.733 ns | ss_cold, 85 C | met |
-| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 6.203 ns | ss_cold, 0 C | met |
-| sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 7.38 mV | tt | met |
-| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 2.976 pJ | tt | open |
-| leakage: standby current (stretch) | at most 400 nA | 4,011 nA | ff_hot, 1.32 V | open |
+| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.964 ns | ss_cold, 85 C | met |
+| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 6.457 ns | ss_cold, 0 C | met |
+| sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 11.39 mV | tt | met |
+| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 3.045 pJ | tt | open |
+| leakage: standby current (stretch) | at most 400 nA | 3,909 nA | ff_hot, 1.32 V | open |
 | model_agreement, logic and flow rows | | not built | | open |
 
 Each pattern point runs as four quarters of 32 accesses: the checkerboard written over its
 inverse, read back, then the same for the inverse. A reading quarter counts every wrong Q
 bit, every read whose bit-line split at SAE is under 100 mV or of the wrong sign, and every
-cell that lost its value. The smallest split was 149.0 mV at 1.08 V, 103.9 mV at 0.90 V and
-87.5 mV at 0.85 V, all at ss_cold and all on reads from the drawn column's pair, whose read
-lines carry 9.6 and 10.0 fF of drawn wire; Q was right in every read. Each WL_crit is the
-shortest pulse seen to flip the cell in a bisection to 20 ps with the assist and 40 ps
-without it, so it is high by up to one step. The kick comes as the word line reaches VDD,
-so it shortens a pulse that flips the cell in well under a nanosecond only a little, and
-the goal wl_crit_ratio is not met (`doc/design_notes.rst`). The energy rose from 2.204 pJ
-with the schematic column to 2.976 pJ: the bit slices draw 1.693 pJ against 1.086 pJ, with
-the drawn wire of the column and the write driver's gates sized for it.
+cell that lost its value; with the 0.5 um access device the 0.85 V stretch point now holds
+too. Each WL_crit is the shortest pulse seen to flip the cell in a bisection to 20 ps with the
+assist and 40 ps without it, so it is high by up to one step. The kick now falls 0.25 to
+0.66 ns before the word line's 50 % rise, and the write word line stays open 1.04 to 1.62 ns
+at 0.90 V, at least twice the assisted WL_crit at every corner. The access device that the
+whole array needs to be written at 1.32 V also writes every sample quickly without the
+assist, so the goal wl_crit_ratio is not met (`doc/design_notes.rst`, "Assist no longer
+halves WL_crit"). Two margins are thin: t_access_std is 36 ps under its limit since the
+sense amplifier's latch was lengthened, and sa_offset_sigma is met on the project's seed
+but reads 15.56 mV on a second one (`sa-offset-draw` in `signoff/pending`). The energy is
+3.045 pJ: control 0.596, timing 0.500, decoder 0.188 and bit slices 1.762 pJ.
 
 ## Layout
 
@@ -161,20 +160,22 @@ make crossings  # each block's shortest bench at the crossing corners, writes do
 ```
 
 The committed `doc/crossings.rst` is the `make crossings` run made with the extracted
-column on the committed design: 30 of its 35 cases pass, and `offset` misses its bound at
-five, from the drawn sense amplifier's systematic offset (`sa-systematic-offset` in
-`signoff/pending`).
+column on the committed design: 33 of its 35 cases pass; `offset` gives no settled figure at
+ss_cold, 0.90 V, because the drawn amplifier resolves a split of a few millivolts more slowly
+than the bench waits there (`sa-crossings-offset` in `signoff/pending`).
 
 You also need KLayout with its Python module (for the kit's PCells and DRC deck), Magic and
 Netgen, and gdstk, which `.ci/run` installs from PyPI.
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores it took
-88 minutes in the run above (20:30 to 21:58), far over the 30 minutes that the specification
-aims at. The 60 pattern quarters take most of the CPU time: each is a transistor run of the
-whole macro, about 3,000 PSP devices with the extracted column's 739 wire capacitors in each
-of the eight bit slices, for 33 cycles, and takes 7.2 to 9.1 minutes. `wlcrit`, with
-150 mismatch samples of a bisection, takes most of the rest. The design notes record the
-cost of each bench and step.
+107 minutes in the run above (08:07 to 09:54), over the 100 minutes that the project bounds it
+by and far over the 30 minutes that the specification aims at. The 70 pattern quarters take
+most of the CPU time: each is a transistor run of the whole macro, about 3,000 PSP devices
+with the extracted column's wire capacitors in each of the eight bit slices, for 33 cycles,
+and takes 5.8 to 10.4 minutes. The ten writing quarters under mismatch ran last, after every
+other bench, which cost about ten minutes of the total. `wlcrit`, with 150 mismatch samples
+of a bisection, takes most of the rest. The design notes record the cost of each bench and
+step.
 
 ## Layout of the repository
 
