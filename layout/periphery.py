@@ -394,9 +394,9 @@ def write_driver():
 def sense_amp():
     devices = read_netlist("sense_amp")
 
-    # Add the input row's end dummies, shorted to VSS
+    # Add the input row's end dummies, shorted to VSS and sized like the input devices
     for name in ("XDUML", "XDUMR"):
-        devices[name] = ("sg13_lv_nmos", ["VSS"] * 4, "3", "0.17")
+        devices[name] = ("sg13_lv_nmos", ["VSS"] * 4, *devices["XINA1"][2:])
     return draw_block("sense_amp", devices, SENSE_AMP_ROWS, {"RBL": RBL_X, "RBLB": RBLB_X}, ["SAE", "Q"],
                       keep_clear=(WBL_X, WBLB_X), order=SENSE_AMP_SPINES)
 

@@ -23,8 +23,8 @@ def logical_lines(text):
     return lines
 
 
-def subckt(text, name):
-    """Ports and instances of subcircuit name: (ports, [(instance, nodes, model)])."""
+def subckt_lines(text, name):
+    """Ports and the split lines of subcircuit name: (ports, [words])."""
     ports, body = None, []
     for line in logical_lines(text):
         words = line.split()
@@ -35,34 +35,36 @@ def subckt(text, name):
         if ports is None:
             continue
         if keyword == ".ends":
-            break
-        if keyword.startswith("x"):
+            return ports, body
+        body.append(words)
+    if ports is None:
+        raise ValueError(f"no subcircuit {name}")
+    raise ValueError(f"subcircuit {name} has no .ends")
+
+
+def subckt(text, name):
+    """Ports and instances of subcircuit name: (ports, [(instance, nodes, model)])."""
+    ports, lines = subckt_lines(text, name)
+    body = []
+    for words in lines:
+        if words[0].lower().startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) < 2:
-                raise ValueError(f"unreadable instance in {name}: {line}")
+                raise ValueError(f"unreadable instance in {name}: {' '.join(words)}")
             body.append((words[0], nodes[:-1], nodes[-1]))
-    else:
-        if ports is None:
-            raise ValueError(f"no subcircuit {name}")
-        raise ValueError(f"subcircuit {name} has no .ends")
     return ports, body
 
 
 def priced_ports(extracted, name):
     """Ports of the extracted subcircuit that carry wire capacitance."""
-    ports = None
+    try:
+        ports, lines = subckt_lines(extracted, name)
+    except ValueError as error:
+        raise ValueError(f"extracted: {error}") from None
     priced = set()
-    for line in logical_lines(extracted):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            ports = words[2:]
-            continue
-        if ports is not None and words[0].lower() == ".ends":
-            break
-        if ports is not None and words[0][0] in "cC" and len(words) >= 4:
+    for words in lines:
+        if words[0][0] in "cC" and len(words) >= 4:
             priced.update(node for node in words[1:3] if node in ports)
-    if ports is None:
-        raise ValueError(f"no extracted subcircuit {name}")
     if not priced:
         raise ValueError(f"extracted subcircuit {name} carries no wire capacitance")
     return priced
