@@ -15,9 +15,11 @@ PRESET_NAMES = {0: "checkerboard", 1: "inverse"}
 
 # Trapezoidal steps with a 1 ns step cap; doc/design_notes.rst has the runs behind each choice.
 # The access time, the energy and the standby current keep reltol=2e-3, and the long pattern
-# and function runs take 3e-3.
+# and function runs take 3e-3. The pattern quarters also take trtol=8 (7 is ngspice's default):
+# 6 to 7 % fewer Newton iterations, with the smallest split moved by under 1 %.
 ACCESS_OPTIONS = "method=trap reltol=2e-3 chgtol=1e-16"
 LONG_OPTIONS = "method=trap reltol=3e-3 chgtol=1e-16"
+PATTERN_OPTIONS = LONG_OPTIONS + " trtol=8"
 FIRST_EDGE = 2.0
 
 
@@ -301,7 +303,7 @@ def pattern_quarter(part):
 def pattern_deck():
     """One deck for the four quarters; the .if blocks pick the quarter that part names."""
     lines = header("pattern: one quarter of the checkerboard and its inverse, short CLK high time", None,
-                   LONG_OPTIONS)
+                   PATTERN_OPTIONS)
     lines += [".param quarter={part}"] + macro_lines()
     saved = ["v(xmem.sae)"] + [f"v(xmem.xbit{bit}.{line})" for bit in range(BITS) for line in ("rbl", "rblb")]
     saved += [f"v({macro_cell(row, column)}{node})" for row in range(16) for column in range(2 * BITS)

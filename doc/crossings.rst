@@ -93,56 +93,56 @@ Results
    * - Read path, CLK to Q
      - ``access``
      - ss_cold, 0.90 V, LOWV = 1
-     - * t_ns 6.457 (access time, ns)
+     - * t_ns 6.468 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold, 1.08 V, LOWV = 0
-     - * t_ns 3.75 (access time, ns)
+     - * t_ns 3.76 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_1.08v_lowv0/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot, 0.90 V, LOWV = 1
-     - * t_ns 3.55 (access time, ns)
+     - * t_ns 3.549 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * t_ns 3.557 (access time, ns)
+     - * t_ns 3.553 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot_rc_wcs --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * t_ns 1.905 (access time, ns)
+     - * t_ns 1.9 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot_rc_wcs --at vdd=1.32 --at lowv=0 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_1.32v_lowv0/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * t_ns 6.437 (access time, ns)
+     - * t_ns 6.444 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold_rc_bcs --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * t_ns 3.74 (access time, ns)
+     - * t_ns 3.745 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold_rc_bcs --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_1.08v_lowv0/access``
    * - Write driver
      - ``nbl``
      - ss_cold, 0.90 V, LOWV = 1
-     - * depth_pct 17.79 and 14.27 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 17.69 and 14.42 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -151,7 +151,7 @@ Results
    * - Write driver
      - ``nbl``
      - ss_cold, 1.08 V, LOWV = 0
-     - * depth_pct 12.66 and 10.01 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 12.68 and 10.19 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_std`` at least 8, at most 14 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -160,7 +160,7 @@ Results
    * - Write driver
      - ``nbl``
      - ff_hot, 0.90 V, LOWV = 1
-     - * depth_pct 16.91 and 13.08 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 16.69 and 13.06 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -169,7 +169,7 @@ Results
    * - Write driver
      - ``nbl``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * depth_pct 17.94 and 14.17 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 17.7 and 14.14 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -178,7 +178,7 @@ Results
    * - Write driver
      - ``nbl``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * depth_pct 12.37 and 9.863 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 12.3 and 9.831 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_std`` at least 8, at most 14 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -187,7 +187,7 @@ Results
    * - Write driver
      - ``nbl``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * depth_pct 16.48 and 12.9 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 16.45 and 13.1 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -196,7 +196,7 @@ Results
    * - Write driver
      - ``nbl``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * depth_pct 11.86 and 9.14 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 11.9 and 9.326 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_std`` at least 8, at most 14 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -212,49 +212,49 @@ Results
    * - Sense amplifier
      - ``offset``
      - ss_cold, 1.08 V, LOWV = 0
-     - * mv -6.736 (offset, mV)
+     - * mv -6.772 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_1.08v_lowv0/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot, 0.90 V, LOWV = 1
-     - * mv -2.223 (offset, mV)
+     - * mv -2.242 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * mv -1.392 (offset, mV)
+     - * mv -1.508 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot_rc_wcs --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * mv 0.8209 (offset, mV)
+     - * mv 0.8146 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot_rc_wcs --at vdd=1.32 --at lowv=0 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_1.32v_lowv0/offset``
    * - Sense amplifier
      - ``offset``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * mv -54.2 (offset, mV)
+     - * mv -54.22 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - fail
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold_rc_bcs --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * mv -7.562 (offset, mV)
+     - * mv -7.588 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold_rc_bcs --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_1.08v_lowv0/offset``
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold, 0.90 V, LOWV = 1
-     - * snm_mv 165.9 (half-selected SNM, mV)
+     - * snm_mv 173.8 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -263,7 +263,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold, 1.08 V, LOWV = 0
-     - * snm_mv 208.1 (half-selected SNM, mV)
+     - * snm_mv 220.5 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -272,7 +272,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ff_hot, 0.90 V, LOWV = 1
-     - * snm_mv 139.3 (half-selected SNM, mV)
+     - * snm_mv 154.2 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -281,7 +281,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * snm_mv 139.5 (half-selected SNM, mV)
+     - * snm_mv 154.3 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -290,7 +290,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * snm_mv 207.3 (half-selected SNM, mV)
+     - * snm_mv 230.8 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -299,7 +299,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * snm_mv 165.5 (half-selected SNM, mV)
+     - * snm_mv 173.6 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -308,7 +308,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * snm_mv 208.1 (half-selected SNM, mV)
+     - * snm_mv 220.6 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -375,4 +375,4 @@ Failing cases
 -------------
 
 * ``offset`` at ss_cold, 0.90 V, LOWV = 1 gives mv -55.1, so it misses ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run).
-* ``offset`` at ss_cold_rc_bcs, 0.90 V, LOWV = 1 gives mv -54.2, so it misses ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run).
+* ``offset`` at ss_cold_rc_bcs, 0.90 V, LOWV = 1 gives mv -54.22, so it misses ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run).

@@ -458,7 +458,8 @@ assisted and 0.929 ns unassisted at sf_cold, a ratio of 0.784.
 
 The verdict hangs on whether the draw holds a slow cell, as the second of these shows, and
 the cell that writes all 256 cells at 1.32 V has none at 0.90 V. The sweep of the cell
-against both statistics is the next step; the goal stands in ``signoff/pending``.
+against both statistics is in the entry "Unassisted write too fast for the assist to halve
+WL_crit", which lengthened the access device to 0.6 um.
 
 Energy over the limit
 ---------------------
@@ -742,3 +743,181 @@ corner, with the kick held until after it falls. The energy reads 3.045 pJ there
 2.996 pJ in the ``signoff sim`` made before the sense amplifier's latch and reset devices
 were lengthened, and t_access_std 3.964 ns.
 
+
+Unassisted write too fast for the assist to halve WL_crit
+---------------------------------------------------------
+
+*Failed.* The goal wl_crit_ratio read 0.810 in the CI run of commit ee1f718 (0.480 ns
+assisted against 0.593 ns unassisted, both at ss_cold, 0.90 V, mean + 3 sigma of 30 samples,
+extracted column), and 0.769 and 0.796 at sf_cold on two seeds (the entry "Assist no longer
+halves WL_crit"). *Cause.* With the 0.15/0.5 um access device every sample of both draws
+writes without the assist within 0.5 ns at 0.90 V, so the kick has no slow write to
+shorten. The kit's pull-up makes the unassisted write harder as VDD rises, so the assisted
+write at 1.32 V bounds how weak the access device may be, and the ratio at 0.90 V has to
+come from a slow unassisted tail there.
+
+*Sweep.* ``sizing/cell_sweep.py`` copies the committed tree for each point into
+``build/sweep/``, sets the pull-up width and the access length in the half-cell netlist and
+the layout script, draws and extracts the column, and runs two benches with ``signoff sim``
+on a configuration that holds only the rows it judges: ``wlcrit`` at sf_cold, 0.90 V,
+LOWV = 1, 30 samples (rows wl_crit and wl_crit_off), and ``nbl`` at ff_hot and sf_cold,
+1.32 V, LOWV = 0, 30 samples each (row nbl_written_std). Each point is the run
+``python3 sizing/cell_sweep.py run --width PU --length PG --seed S -j 2``, with the column
+drawn and extracted and the rest of the macro schematic, C1 4.5 x 5.6 um and C2 3.0 x
+4.2 um. WL_crit is mean + 3 sigma; "slowest off" is the slowest unassisted sample, 5 ns
+being the bench's cap (not written within 5 ns); the level at word-line fall is the lowest
+over the 60 samples at 1.32 V, 0 where a cell was not written. ``python3
+sizing/cell_sweep.py table`` prints the table and ``plot doc/cell_sweep.png`` draws the
+plot. The run folders did not outlive the machine that ran them, so the figures below are
+typed into the script's ``RECORDED`` list from each run's tables, and ``table --recorded``
+and ``plot --recorded`` print and draw them; the plot in ``doc/cell_sweep.png`` was drawn
+that way. The written counts and the level of the 0.20 um point, and all figures of the
+0.25 um point, are from runs made one session before the others, on the same tree and
+command. The run at 0.30 um did not finish and has no figures.
+
+=====  =======  ====  =====  ======  =====  ==============  ================  =================  ==================
+PU um  PG L um  seed  on ns  off ns  ratio  slowest off ns  unwritten ff_hot  unwritten sf_cold  level at WL fall %
+=====  =======  ====  =====  ======  =====  ==============  ================  =================  ==================
+0.15   0.50     1     0.380  0.475   0.800  0.459           0 of 30           0 of 30            8.93
+0.20   0.50     1     0.380  0.457   0.832  0.438           0 of 30           0 of 30            8.81
+0.25   0.50     1     0.382  0.491   0.778  0.506           0 of 30           0 of 30            8.63
+0.15   0.60     1     0.413  1.053   0.392  1.463           0 of 30           0 of 30            8.76
+0.15   0.60     2     0.400  0.915   0.437  1.234           0 of 30           0 of 30            8.53
+0.15   0.70     1     0.446  3.198   0.139  5.000           1 of 30           1 of 30            0.00
+=====  =======  ====  =====  ======  =====  ==============  ================  =================  ==================
+
+#. Pull-up width at the 0.5 um access device: the unassisted tail barely moves (0.475,
+   0.457 and 0.491 ns from 0.15 to 0.25 um) and the ratio stays near 0.8; the runs do not say
+   why, and a likely reason is that a stronger pull-up also completes the flip sooner once
+   the storage node has crossed.
+#. Access device 0.7 um: the unassisted tail is slow (3.20 ns, one sample not written
+   within 5 ns) and the ratio 0.139, but one sample in 30 is not written at 1.32 V at both
+   ff_hot and sf_cold, as the whole array showed before with this device (the entry
+   "Standard-range writes lost in the whole array").
+#. Access device 0.6 um: 0.413 against 1.053 ns (ratio 0.392) on the project's seed and
+   0.400 against 0.915 ns (ratio 0.437) with ``--seed 2``, every sample written at 1.32 V on
+   both seeds. Both draws meet the aim of at most 0.85 ns and 0.45.
+
+*Fix.* The access device is 0.15/0.6 um (cell ratio 2.0). Its gate grows towards the
+bit-line contact inside the same 2.89 x 1.88 um cell, and the column passed DRC and LVS at
+the same 894.44 um2 (``signoff run signoff/column.toml``). With the weaker cell the flip
+drains the kick less, so the depths moved up: ``signoff sim signoff/mausel.toml nbl
+--samples 0`` at the five corners gave 9.075 to 12.989 % in the standard range and 13.245
+to 19.041 % in the low range, 0.96 point under the low ceiling. C2 went from 3.0 x 4.2 to
+3.0 x 4.0 um (18.6 fF), which left the standard range at 9.097 to 13.011 % (C2 is part of the
+node there), and C1 from 4.5 x 5.6 to 4.5 x 5.58 um gave 9.071 to 12.974 % and 13.073 to
+18.767 %. That run also showed the line at 2.10 % of VDD when the plate fell at ss_cold,
+0.90 V, LOWV = 1 (1.94 % with the 0.5 um device), over the 2 % that the kick's timing
+allows; the entry "Clamp widened for the line's level at the kick" follows it. The
+half-cell netlist and the layout script hold the sizes; ``sizing/bitcell.py`` prints
+I_PG/I_PU for reference and judges nothing on it.
+
+
+Clamp widened for the line's level at the kick
+----------------------------------------------
+
+*Failed.* With the 0.6 um access device the line stood at 2.10 % of VDD when the plate fell
+at ss_cold, 0.90 V, LOWV = 1 (NEG 1.23 %), where it must be within 2 %. *Cause.* The line
+discharges through the write driver's pull-down and the clamp in series, and at ss_cold,
+0.90 V the 3 um clamp is the slower half. *Attempts.* (1) A 4 um clamp made the driver's
+lowest row 1 um taller: the column grew to 906.00 um2, over the 900 um2 limit, and LVS
+failed, because the column script joined the driver's supply spines at rail heights typed
+from the driver's bottom edge, and the rails had moved up with the row; the pull-ups of the
+pair's well were then left off VDD. (2) The joins now measure the rails from the driver's
+top edge, and a 3.4 um clamp grows the row by 0.4 um: the column is 899.06 um2 and passes
+DRC and LVS. ``signoff sim signoff/mausel.toml nbl --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0`` then gave the line at 1.71 % and NEG at
+0.92 % at ss_cold, 0.90 V, and 0.77 % or less elsewhere, but the standard-range depth read
+9.192 to 13.167 %, 0.83 point under the ceiling: the stiffer clamp leaves NEG lower when the
+plate falls. (3) C1 at 4.5 x 5.45 um (37.6 fF) centres it again. (4) Kept out: with the 3 um
+clamp and C1 back at 4.5 x 5.58 um, a weaker fire pull-up (XFWP 1.4 instead of 2 um) let
+the plate fall 0.06 ns later at ss_cold, 0.90 V, but the line then stood at 2.15 % (NEG
+1.24 %), higher than before: the clamp opens one stage before the plate falls, so a later
+plate leaves NEG floating longer while the line still discharges into it. The level at the
+kick is set where the clamp opens, by the clamp's strength.
+
+*Fix.* Clamp 3.4 um, C1 4.5 x 5.45 um, C2 3.0 x 4.0 um. The same ``signoff sim`` over the
+five corners, nominal: standard range 9.020 to 12.921 %, low range 13.050 to 18.767 %, each
+with more than one point of margin at both ends; the line at most 1.71 % and NEG at most
+0.92 % of VDD when the plate falls (ss_cold, 0.90 V); the plate's lead on the word line's
+50 % rise 0.247 ns (sf_cold, 1.32 V) to 0.657 ns (ss_cold, 0.90 V); the cell written and the
+high line at 99.3 % of VDD or more at word-line fall in all 20 cases; the write word line
+open 1.038 (ff_hot) to 1.623 ns (ss_cold) at 0.90 V. ``signoff sim signoff/mausel.toml nbl
+--corner ff_hot,sf_cold --samples 30 --at vdd=1.32 --at lowv=0`` wrote all 60 samples
+(row nbl_written_std). The pattern's two writing quarters under mismatch at sf_cold, run
+with ``signoff sim`` on a copy of the configuration whose ``pattern`` had 60 minutes (eight
+other runs shared the machine), left 0 cells wrong in the three samples at 0.90 V, LOWV = 1,
+and in the two at 1.32 V, LOWV = 0 (rows pattern_write_low_mismatch and
+pattern_write_std_mismatch).
+
+
+The goal wl_crit_ratio on the macro's draw
+------------------------------------------
+
+*Failed.* The sweep chose the 0.6 um access device on two seeds, but on the final tree (clamp
+3.4 um, C1 4.5 x 5.45 um) ``signoff sim signoff/mausel.toml wlcrit --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30 --at vdd=0.9 --at lowv=1``, with signoff's
+own seed, gave these figures (mean + 3 sigma of 30 samples, ns):
+
+=========  ========  ==========  ==================
+Corner     Assisted  Unassisted  Slowest unassisted
+=========  ========  ==========  ==================
+tt         0.356     0.464       0.451
+ss_cold    0.490     0.598       0.574
+ff_hot     0.292     0.438       0.415
+sf_cold    0.397     0.559       0.536
+fs_hot     0.328     0.435       0.409
+=========  ========  ==========  ==================
+
+(mean + 3 sigma of each corner's 30 samples, computed from each sample's printed figure;
+the last column is the corner's slowest sample), so the goal
+reads 0.490 / 0.598 = 0.820 against 0.5. *Cause.* The unassisted figure at mean + 3 sigma
+is set by the one or two slowest of 30 samples, and it moved a long way between trees that
+differ only in parts that barely act on the unassisted write: at sf_cold with ``--seed 1`` the sweep's tree gave 1.053
+ns (slowest 1.463), the tree with the 3 um clamp, C1 5.58 um and XFWP 1.4 um gave 0.821 ns
+(slowest 1.046), and the final tree 0.627 ns (slowest 0.706). The unassisted search fires no
+kick, so C1, C2 and XFWP do not act in it, and a clamp 13 % wider shortens the line's path
+by less than that; the runs suggest that the seeded samples fall on other devices when the
+drawn column's extracted netlist changes, which was not checked further. The assisted
+figure moved by at most 0.01 ns over the same three runs (0.413, 0.417 and 0.407 ns). *Attempts* on the goal, all recorded
+above: (1) pull-up 0.15 to 0.25 um at the 0.5 um access device, ratio 0.78 to 0.83; (2)
+access device 0.7 um, ratio 0.139 but one sample in 30 left unwritten at 1.32 V at ff_hot
+and at sf_cold; (3) access device 0.6 um, 0.392 and 0.437 on the sweep's two seeds but
+0.820 on the final tree with signoff's seed. The assisted WL_crit meets its row (0.490 ns
+against 1.0 ns) at every corner. *State.* The goal stays in ``signoff/pending`` with 0.820.
+A cell whose unassisted write is slow in most samples needs a longer access device, and
+that needs a deeper standard-range kick at ff_hot, 1.32 V, where the depth sits at 9.02 %;
+the depth spreads 3.9 points over the corners, so the kick would have to track the corner
+more closely first.
+
+
+CI over 100 minutes, and the pattern's step control
+---------------------------------------------------
+
+*Failed.* The CI run of commit ee1f718 took 107 minutes on 8 cores, over the 100-minute
+bound (entry "CI run of commit ee1f718"). *Cause.* The pattern quarters hold most of the
+CPU time, and the ten writing quarters under mismatch, the longest runs, were started last.
+*Attempts*, each on quarter 2 (reading) of ``pattern``, one thread, with ``.option acct``,
+at tt, 1.08 V, LOWV = 0 and at ss_cold, 0.85 V, LOWV = 1, against the committed options
+(trap, reltol=3e-3, chgtol=1e-16). Eight other runs shared the machine, so the iteration
+counts are compared and not the seconds:
+
+=========================  ==========  =============  ==========================
+Options                    Corner      Iterations     Smallest split
+=========================  ==========  =============  ==========================
+committed                  tt          23,219         323.2 mV
+trtol=8                    tt          21,854 (-5.9)  325.1 mV (+0.6 %)
+xmu=0.3                    tt          22,598 (-2.7)  310.9 mV (-3.8 %), rejected
+committed                  ss_cold     21,405         175.8 mV
+trtol=8                    ss_cold     19,896 (-7.0)  174.8 mV (-0.6 %)
+=========================  ==========  =============  ==========================
+
+The committed run at tt took 5,697 time points with 1,173 rejected; every run read 0
+errors. Gear integration was stopped as slower before it finished. trtol=10 moved the access
+time by 5.3 % (rejected), itl4=25 changed nothing, and chgtol=1e-14 stopped the run with a
+time step too small. *Fix.* The pattern deck alone takes trtol=8
+(``benches/macro_decks.py``, ``PATTERN_OPTIONS``); ``access``, ``wlcrit`` and the other
+decks keep their options, so their figures do not move. The project rows that write the
+whole array under mismatch now come first among the project rows of
+``signoff/mausel.toml``, since signoff starts the runs in the order of the rows and they are
+the longest. The CI duration after both changes is in the README.

@@ -279,15 +279,24 @@ The column drawn and extracted was read against the specification and the revise
      - The kick leads the word line (finding 29). ``wlcrit`` at sf_cold, 0.90 V, 30 samples,
        mean + 3 sigma: 0.370 ns assisted against 0.481 ns unassisted (ratio 0.769), and 0.384
        against 0.482 ns with ``--seed 2`` (0.796). With the 0.7 um access device one draw had
-       held a slow cell (ratio 0.245) and another none (0.565).
-     - row wl_crit, goal wl_crit_ratio (unmet, in ``signoff/pending``); the cell sweep: open
+       held a slow cell (ratio 0.245) and another none (0.565). The cell sweep then chose a
+       0.6 um access device, 0.392 and 0.437 on two seeds at sf_cold; on the final tree with
+       signoff's seed the goal reads 0.490 / 0.598 ns = 0.820, because the unassisted tail
+       rests on one or two of 30 samples (design notes, "The goal wl_crit_ratio on the
+       macro's draw"). Three attempts are recorded.
+     - row wl_crit (met, 0.490 ns); goal wl_crit_ratio unmet, in ``signoff/pending`` with its
+       best figure
    * - 25
      - The bitcell rule I_PG/I_PU predicted none of the write behaviour.
      - serious
      - ``sizing/bitcell.py`` prints I_PG/I_PU for reference only and no longer passes or fails
-       the cell on it; the cell is judged by the rows under mismatch (finding 30). The sweep
-       of the pull-up and access device is not done.
-     - open, ``cell-sweep`` in ``signoff/pending``
+       the cell on it; the cell is judged by the rows under mismatch (finding 30).
+       ``sizing/cell_sweep.py`` swept the pull-up width (0.15 to 0.25 um) and the access
+       length (0.5 to 0.7 um) on the drawn column, judged as the rows judge; its table is in
+       the design notes ("Unassisted write too fast for the assist to halve WL_crit") and its
+       plot in ``doc/cell_sweep.png``. The access device is now 0.15/0.6 um.
+     - the sweep's runs, named in the design notes; rows wl_crit, wl_crit_off,
+       nbl_written_std and the goal wl_crit_ratio
    * - 26
      - ``wlcrit`` fired its kick from a fixed delay measured once.
      - serious
@@ -304,26 +313,35 @@ The column drawn and extracted was read against the specification and the revise
    * - 28
      - The crossing runs were made before the drawn column went in place.
      - moderate
-     - ``make crossings`` again after the repairs.
+     - ``make crossings`` again on the final cell, clamp and capacitors: 33 of 35 cases pass;
+       ``offset`` at ss_cold, 0.90 V, with either passive corner gives no settled figure
+       (``sa-crossings-offset`` in ``signoff/pending``).
      - ``doc/crossings.rst``
    * - 29
      - The kick window could not be met as first written.
      - serious
      - The write word line runs from t3 to t6 (reads t1 to t4), the kick from t2 to t8. The
-       plate falls 0.25 to 0.66 ns before the word line's 50 % rise, and the line and NEG stand
-       within 1.94 % of VDD of VSS when the clamp opens, at every corner and both ranges.
+       plate falls 0.25 to 0.66 ns before the word line's 50 % rise. With the 0.6 um access
+       device the line stood at 2.10 % of VDD when the plate fell at ss_cold, 0.90 V; a 3.4 um
+       clamp brings it to 1.71 % (NEG 0.92 %), and at most 0.77 % elsewhere, at every corner
+       and both ranges (design notes, "Clamp widened for the line's level at the kick").
      - ``nbl`` prints kick_lead_ns, line_at_kick_pct and neg_at_kick_pct
    * - 30
      - The revised bitcell row asked for a nominal ratio that no pull-up can give.
      - serious
-     - The cell is to be judged by the binding statistics.
-     - rows wl_crit and nbl_written_std, goal wl_crit_ratio; the sweep: open
+     - The cell is judged by the binding statistics: the sweep chose the 0.6 um access device
+       by the assisted WL_crit, its ratio to the unassisted one and the written flag at
+       1.32 V, each over 30 samples.
+     - rows wl_crit and nbl_written_std, goal wl_crit_ratio; the sweep's table in the design
+       notes
    * - 31
      - A minimum-area access device has a large Vt sigma, so the weakest of 256 cells loses the
        standard kick's gain.
      - serious
-     - The written flag is judged at 1.32 V over 30 samples at ff_hot and sf_cold.
-     - row nbl_written_std; the second seed: open
+     - The written flag is judged at 1.32 V over 30 samples at ff_hot and sf_cold. The 0.6
+       um access device writes every sample there on the project's seed and with ``--seed 2``;
+       0.7 um left one sample in 30 unwritten at each corner.
+     - row nbl_written_std; the sweep's points on both seeds in the design notes
    * - 32
      - A stronger cell drains the held kick faster.
      - serious
@@ -340,9 +358,11 @@ The column drawn and extracted was read against the specification and the revise
      - Once the line is at VSS before the kick, the depth settles at C1/C_total, over both
        ceilings.
      - serious
-     - C1 and C2 centred again on the settled kick with the larger node and a 0.5 um access
-       device: 9.05 to 12.94 % and 13.01 to 18.91 % (``signoff sim signoff/mausel.toml
-       nbl``), more than one point from each end.
+     - C1 and C2 centred again on the settled kick with the larger node, the 0.6 um access
+       device and the 3.4 um clamp (C1 4.5 x 5.45 um, C2 3.0 x 4.0 um): 9.020 to 12.921 % and
+       13.050 to 18.767 % at the five corners, nominal (``signoff sim signoff/mausel.toml nbl
+       --samples 0``, design notes "Clamp widened for the line's level at the kick"), more
+       than one point from each end.
      - rows nbl_depth_std and nbl_depth_low
    * - 35
      - The benches other than ``pattern`` take more CPU time than planned.

@@ -18,6 +18,16 @@ WIDTH, HEIGHT = 2.89, 1.88
 ROWS = 16
 TIE_HEIGHT = 0.99
 
+# Pull-up width; its active strip is centred between the pads above and below it, which are
+# 0.3 um wide, so it may grow to 0.3 um without moving anything else
+PU_WIDTH = 0.15
+PU_CENTRE = 1.19
+
+# Access device length; its gate keeps its top edge, by the storage-node contact, and grows
+# towards the bit-line contact below
+PG_LENGTH = 0.6
+PG_TOP = 0.92
+
 # Vertical Metal3 tracks. The ground rails and their vias straddle the side edges,
 # so a neighbouring column must be placed mirrored, with its vias on the same spots.
 VSS_LEFT, VSS_RIGHT = (-0.1, 0.1), (WIDTH - 0.1, WIDTH + 0.1)
@@ -32,11 +42,11 @@ HALF = {
         (0.12, 0.99, 0.42, 1.29),
         (0.12, 1.73, 0.42, 2.03),
         (1.04, 1.16, 1.34, 1.46),
-        (1.115, 1.46, 1.265, 1.73),
+        (PU_CENTRE - PU_WIDTH / 2, 1.46, PU_CENTRE + PU_WIDTH / 2, 1.73),
         (1.04, 1.73, 1.34, 2.03),
     ],
     GATPOLY: [
-        (0.09, 0.42, 0.79, 0.92),
+        (0.09, PG_TOP - PG_LENGTH, 0.79, PG_TOP),
         (0.09, 1.36, 0.97, 1.66),
         (0.97, 1.53, 1.55, 1.66),
         (1.55, 1.36, 1.85, 1.66),

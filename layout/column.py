@@ -23,8 +23,10 @@ PAIR_RBL_X = 0.425
 RBL_TRACK = (0.30, 0.525)
 WRITE_JOIN = (0.79, 1.02)
 
-# Supply spines: offset from the right-hand spine, step height in the driver, rail centres to join
-SUPPLY_JOINS = [(periphery.PITCH, 2.44, 7.61, 10.2), (0, 3.04, 4.10, 18.22)]
+# Supply spines: offset from the right-hand spine, step height in the driver, the driver's rail
+# to join (measured down from the driver's top edge, since its lowest row grows with the clamp)
+# and the sense amplifier's rail
+SUPPLY_JOINS = [(periphery.PITCH, 2.44, 11.40, 10.2), (0, 3.04, 14.91, 18.22)]
 
 PORTS = {
     "write_driver": ("D", "WEN", "NBLF", "LOWV", "VDD", "VSS"),
@@ -109,7 +111,7 @@ def column():
     # Each spine steps right at its own height, because the two steps side by side would be too close.
     for offset, step, driver_rail, sense_rail in SUPPLY_JOINS:
         upper, lower = driver_width - 0.45 - offset, sense_width - 0.45 - offset
-        rect(cell, M2, upper - 0.1, driver_y + step, upper + 0.1, driver_y + driver_rail)
+        rect(cell, M2, upper - 0.1, driver_y + step, upper + 0.1, driver_y + driver_height - driver_rail)
         rect(cell, M2, upper - 0.1, driver_y + step, lower + 0.1, driver_y + step + 0.38)
         rect(cell, M2, lower - 0.1, sense_rail, lower + 0.1, driver_y + step + 0.38)
 

@@ -1,6 +1,6 @@
 * Bitcell half
 .subckt bitcell_half BIT WL IN OUT VDD VSS
 XPU OUT IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum width, since a stronger pull-up drains the negative kick and the write then fails at 1.32 V
-XPD OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ cell ratio 1.67 with XPG, lengthened rather than widened to keep the nMOS strip narrow
-XPG BIT WL OUT VSS sg13_lv_nmos w=0.15u l=0.5u $ 0.5 um: with 0.7 um the standard kick left 1 to 4 of 256 cells unwritten at sf_cold, 1.32 V, under mismatch
+XPD OUT IN VSS VSS sg13_lv_nmos w=0.15u l=0.3u $ cell ratio 2.0 with XPG, lengthened rather than widened to keep the nMOS strip narrow
+XPG BIT WL OUT VSS sg13_lv_nmos w=0.15u l=0.6u $ 0.6 um: the unassisted WL_crit at sf_cold, 0.90 V, is 0.92 to 1.05 ns at mean + 3 sigma, twice the assisted one; 0.7 um left cells unwritten at 1.32 V
 .ends bitcell_half

@@ -24,8 +24,8 @@ XPDR WBLB gr neg VSS sg13_lv_nmos w=2u l=0.13u $ same as XPDL
 * clamp, opens one stage before the plate falls
 XCKP clamp NBLF VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives the clamp, the fire inverter and 13 fF of drawn wire
 XCKN clamp NBLF VSS VSS sg13_lv_nmos w=1u l=0.13u $ drops the clamp and 13 fF of drawn wire, the edge that fires the plate
-XCLAMP neg clamp VSS VSS sg13_lv_nmos w=3u l=0.13u $ holds neg at VSS while the line discharges
-XFWP fire clamp VDD VDD sg13_lv_pmos w=2u l=0.13u $ one stage of delay after the clamp, sized for a sharp plate edge through 9 fF of drawn wire
+XCLAMP neg clamp VSS VSS sg13_lv_nmos w=3.4u l=0.13u $ holds neg at VSS while the line discharges; 3 um left the line at 2.1 % of VDD at the kick, ss_cold, 0.90 V
+XFWP fire clamp VDD VDD sg13_lv_pmos w=2u l=0.13u $ one stage of delay after the clamp, sized for a sharp plate edge through 9 fF of drawn wire; 1.4 um left NEG floating longer before the plate fell, and the line higher
 XFWN fire clamp VSS VSS sg13_lv_nmos w=1u l=0.13u $ half of XFWP
 
 * plate drivers, C2 joins only in the low range
@@ -42,8 +42,8 @@ XP2N2 p2mid LOWV VSS VSS sg13_lv_nmos w=2u l=0.13u
 * word-line fall is the dip less that charge over the node, so the node is made large against it
 * and the kick scaled with it. MIM sets C1 and C2, which must track the node; the pMOS pair under
 * the capacitors adds node capacitance at ten times the MIM's density, with its channel held at VDD.
-XC1 neg plate1 cap_cmim w=4.5u l=5.6u $ 39 fF, about 13 % of the node, the standard range kick; tall, so that C1 and C2 fit the width
-XC2 neg plate2 cap_cmim w=3.0u l=4.2u $ 19 fF, the low range's extra 5 to 6 %
+XC1 neg plate1 cap_cmim w=4.5u l=5.45u $ 37.6 fF, about 13 % of the node, the standard range kick; tall, so that C1 and C2 fit the width
+XC2 neg plate2 cap_cmim w=3.0u l=4.0u $ 18.6 fF, the low range's extra 5 to 6 %
 XCB neg VSS cap_cmim w=9.3u l=9.3u $ 131 fF ballast, sets the column's width
 XCM1 VDD neg VDD VDD sg13_lv_pmos w=3u l=1.25u $ 46 fF of gate at every corner, inverted while neg is near VSS; a short channel keeps it fast enough for the kick
 XCM2 VDD neg VDD VDD sg13_lv_pmos w=3u l=1.25u $ same as XCM1

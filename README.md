@@ -118,20 +118,24 @@ capacitors over its transistors and its two pMOS kick-node capacitors in its top
 the pair on top. `signoff run signoff/column.toml` judges DRC (the kit's KLayout deck), LVS,
 the extracted netlist and a read of the column alone. The figures below come from `signoff
 run signoff/column.toml` (areas) and `signoff extract signoff/column.toml CELL` (wire, the sum
-of the extracted wire capacitors) on the committed layout.
+of the extracted wire capacitors, each net's coupling counted once) on the layout of the
+commit that the Results name.
 
 | Cell | Size | Area (signoff) | Wiring (Magic) |
 |---|---|---|---|
-| bitcell (pitch) | 2.89 x 1.88 um | 5.43 um2 | |
-| colpair | 2.89 x 38.77 um | 123.3 um2 | 57.9 fF |
-| write_driver | 11.34 x 19.01 um | 215.6 um2 | 78.5 fF |
-| sense_amp | 11.42 x 19.28 um | 220.2 um2 | 71.6 fF |
-| column | 11.42 x 77.06 um | 891.2 um2 | 221.4 fF |
+| bitcell (pitch) | 2.89 x 1.88 um | 5.43 um2 (10.59 um2 as the single drawn cell, with its tie row and rails) | |
+| colpair | 2.89 x 38.77 um (3.18 um with the ground rails that straddle its edges) | 123.3 um2 | 58.4 fF |
+| write_driver | 11.34 x 19.41 um | 220.1 um2 | 78.7 fF |
+| sense_amp | 11.42 x 19.56 um | 223.4 um2 | 74.5 fF |
+| column | 11.42 x 77.74 um (11.57 um with the rails) | 899.1 um2, against the 900 um2 limit | 223.8 fF |
 
-Each bit line carries 11.5 fF (BL) and 11.1 fF (BLB) of extracted wire, which the schematic
+The bitcell's devices are 0.15/0.13 um (pull-up), 0.15/0.3 um (pull-down) and 0.15/0.6 um
+(access); `doc/design_notes.rst` ("Unassisted write too fast for the assist to halve
+WL_crit") holds the sweep that chose the access length, and `doc/cell_sweep.png` its plot.
+Each bit line carries 11.5 fF (BL) and 11.2 fF (BLB) of extracted wire, which the schematic
 bit slice models as 11 fF on its second pair only (`tests/test_loads.py` fails if an estimate
 is put back on the drawn pair's lines). The read lines pass the write driver on Metal4 and
-carry 9.2 (RBL) and 12.3 fF (RBLB), and the write driver's inner nets 5 to 17 fF each, for
+carry 9.3 (RBL) and 10.8 fF (RBLB), and the write driver's inner nets 5 to 17 fF each, for
 which its gates were sized up (`doc/design_notes.rst`, "Drawn column slower than its
 schematic"). `signoff/mausel.toml` gives the column its layout, so every macro and slice
 bench runs the column as Magic's extracted netlist (its wire loads, not the schematic's);
