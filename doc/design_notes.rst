@@ -715,9 +715,12 @@ column, sigma and mean of the samples):
 design gives 15.56 mV (17.37 mV after attempt 4 alone), so the verdict hangs on the draw and
 the drawn amplifier's true spread is above the limit; the schematic amplifier gave 7.38 mV.
 The extracted inner nets carry 7 to 10 fF each and slow the latch, so the reset and latch
-devices, whose spread the schematic barely felt, now count. The item stands in
-``signoff/pending`` (``sa-offset-draw``); the next steps are the mirrored placement of the
-two halves and larger latch and reset devices with the access time re-checked. The longer latch
+devices, whose spread the schematic barely felt, now count. The item stood in
+``signoff/pending`` as ``sa-offset-draw``; the next steps are the mirrored placement of the
+two halves and larger latch and reset devices with the access time re-checked. In the CI run
+of commit eb2de09, with the 0.6 um access device, the 3.4 um clamp and the new C1 and C2 (none
+of them in the amplifier), the row read 12.755 mV (mean -6.1 mV) on signoff's seed, and it
+now stands in ``signoff/pending`` under its own key, ``mausel:spec:sa_offset_sigma``. The longer latch
 pMOS costs access time: ``signoff sim signoff/mausel.toml access --corner ss_cold,tt,ff_hot``
 gives t_access_std 3.963 ns at ss_cold, 85 C, 1.08 V (limit 4 ns, 3.838 ns before) and
 t_access_low 6.456 ns at ss_cold, 0 C, 0.90 V (limit 7 ns, 6.252 ns before).
@@ -921,3 +924,31 @@ decks keep their options, so their figures do not move. The project rows that wr
 whole array under mismatch now come first among the project rows of
 ``signoff/mausel.toml``, since signoff starts the runs in the order of the rows and they are
 the longest. The CI duration after both changes is in the README.
+
+
+CI run of commit eb2de09
+------------------------
+
+The whole ``.ci/run`` on a clean clone with an empty HOME ran from 15:20 to 17:12 on
+2026-12-25, 111 minutes on 8 cores, and ended in SIGNOFF FAIL on one row: sa_offset_sigma
+read 12.755 mV against 12 mV (entry "Offset sigma over its limit after the cell and driver
+changes"). Every other row held its verdict, and the goal wl_crit_ratio read 0.820, as the
+``signoff sim`` of ``wlcrit`` on the same tree had given (entry "The goal wl_crit_ratio on the
+macro's draw"). The writing quarters under mismatch left 0 cells wrong, nbl_written_std wrote
+all 60 samples, the half-selected SNM rose from 80.5 to 95.6 mV with the weaker access device,
+t_access_std moved from 3.964 to 3.966 ns and t_access_low from 6.457 to 6.468 ns, and the
+energy from 3.045 to 3.034 pJ.
+
+*Failed.* The run took 111 minutes, over the 100-minute bound, against 107 in the run of
+commit ee1f718. *Cause*, from the start and end times of each run folder (wall time of runs
+with eight side by side, summed by bench): ``pattern`` 553 minutes over 70 quarters (6.7 to
+8.9 minutes each), ``wlcrit`` 204 minutes over 150 samples (82 s a sample, against 21 to 35 s
+in the run of commit 0258220), ``halfsel`` 39, ``access`` 21, ``nbl`` 18, ``unaccessed`` 16,
+``function`` 11, ``offset`` 7, ``energy`` and ``leakage`` 1 each: 869 minutes, 109 on eight
+workers. The ten writing quarters under mismatch started at 16:56, after every locked row, and
+the last two could start only at 17:04, when the first ones ended, so they ran on their own
+until 17:12. Why ``wlcrit`` costs almost three times what it did is not traced yet: a slower
+unassisted write lengthens the search's pulses, but the 0.7 um device of commit 0258220 wrote
+more slowly still without the assist and cost less. *Next.* Trace ``wlcrit``'s iterations per sample with ``.option
+acct``, and keep the writing quarters within one wave of eight workers. The item stays in
+``signoff/pending`` as ``simulation-cost``.

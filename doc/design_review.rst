@@ -270,8 +270,8 @@ The column drawn and extracted was read against the specification and the revise
        then found a systematic offset of -140 mV from the drawn amplifier's wire; the
        amplifier's spines were re-placed and its latch pMOS and reset devices lengthened:
        mean -2.7 mV and sigma 11.39 mV at tt, but 15.56 mV with ``--seed 2`` (design notes).
-     - row sa_offset_sigma; the draw dependence: open, ``sa-offset-draw`` in
-       ``signoff/pending``
+       In the CI run of commit eb2de09 the row read 12.755 mV on signoff's seed.
+     - row sa_offset_sigma: open, unmet in ``signoff/pending`` with five recorded attempts
    * - 24
      - The assist did not halve WL_crit: the kick came as the word line reached VDD, after most
        cells had flipped.
@@ -367,8 +367,11 @@ The column drawn and extracted was read against the specification and the revise
    * - 35
      - The benches other than ``pattern`` take more CPU time than planned.
      - moderate
-     - The budget is restated with 100 minutes as the bound.
-     - CI duration in the README
+     - The budget is restated with 100 minutes as the bound. The pattern quarters take
+       trtol=8 and the writing quarters under mismatch come first among the project rows, but
+       the CI run of commit eb2de09 took 111 minutes, ``wlcrit`` alone 204 minutes of run
+       time (design notes, "CI run of commit eb2de09").
+     - CI duration in the README; open, ``simulation-cost`` in ``signoff/pending``
    * - 36
      - The macro lost a write under mismatch at sf_cold, 0.90 V.
      - serious
