@@ -949,6 +949,8 @@ workers. The ten writing quarters under mismatch started at 16:56, after every l
 the last two could start only at 17:04, when the first ones ended, so they ran on their own
 until 17:12. Why ``wlcrit`` costs almost three times what it did is not traced yet: a slower
 unassisted write lengthens the search's pulses, but the 0.7 um device of commit 0258220 wrote
-more slowly still without the assist and cost less. *Next.* Trace ``wlcrit``'s iterations per sample with ``.option
+more slowly still without the assist and cost less, and that run had the schematic column
+where this one has the extracted one. Each sample's log in that run shows 19 transients.
+*Next.* Trace ``wlcrit``'s iterations per sample with ``.option
 acct``, and keep the writing quarters within one wave of eight workers. The item stays in
 ``signoff/pending`` as ``simulation-cost``.
