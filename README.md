@@ -67,7 +67,8 @@ timing block and the control logic are schematic, with estimated wire loads. sig
 every row "on the schematic" because those cells have no layout yet, so the table says
 "extracted column". The run's verdict was SIGNOFF FAIL on one row, sa_offset_sigma, which
 read 12.755 mV against 12 mV and was not yet on the pending list; it now stands there with its
-five recorded attempts, so the same results read SIGNOFF OPEN. Every other row not met (the
+five recorded attempts, so that the same results would read SIGNOFF OPEN; no whole run has
+shown that yet. Every other row not met (the
 energy, the goal wl_crit_ratio, and the rows of parts not built yet) stands in
 `signoff/pending`. The worst point is the corner and supply where the figure sits.
 
