@@ -840,7 +840,8 @@ plate leaves NEG floating longer while the line still discharges into it. The le
 kick is set where the clamp opens, by the clamp's strength.
 
 *Fix.* Clamp 3.4 um, C1 4.5 x 5.45 um, C2 3.0 x 4.0 um. The same ``signoff sim`` over the
-five corners, nominal: standard range 9.020 to 12.921 %, low range 13.050 to 18.767 %, each
+five corners, nominal, with the column extracted and the rest of the macro schematic, as in
+every run of this entry: standard range 9.020 to 12.921 %, low range 13.050 to 18.767 %, each
 with more than one point of margin at both ends; the line at most 1.71 % and NEG at most
 0.92 % of VDD when the plate falls (ss_cold, 0.90 V); the plate's lead on the word line's
 50 % rise 0.247 ns (sf_cold, 1.32 V) to 0.657 ns (ss_cold, 0.90 V); the cell written and the
