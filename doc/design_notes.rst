@@ -955,3 +955,10 @@ where this one has the extracted one. Each sample's log in that run shows 19 tra
 *Next.* Trace ``wlcrit``'s iterations per sample with ``.option
 acct``, and keep the writing quarters within one wave of eight workers. The item stays in
 ``signoff/pending`` as ``simulation-cost``.
+
+A second whole ``.ci/run`` on a clean clone of commit de189eb (the same design; text changes
+and the sa_offset_sigma row on the pending list) ran from 17:17 to 18:45, 88 minutes, and
+ended in SIGNOFF OPEN with every figure as above. Its run times summed by bench were 441
+minutes for ``pattern`` and 148 for ``wlcrit``, against 553 and 204 in the first run, with
+nothing else running on the machine in either; why the same runs took a fifth less is not
+traced, so the margin under 100 minutes is not to be relied on.

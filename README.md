@@ -67,8 +67,8 @@ timing block and the control logic are schematic, with estimated wire loads. sig
 every row "on the schematic" because those cells have no layout yet, so the table says
 "extracted column". The run's verdict was SIGNOFF FAIL on one row, sa_offset_sigma, which
 read 12.755 mV against 12 mV and was not yet on the pending list; it now stands there with its
-five recorded attempts, so that the same results would read SIGNOFF OPEN; no whole run has
-shown that yet. Every other row not met (the
+five recorded attempts, and the whole CI run of commit de189eb read SIGNOFF OPEN with the same
+figures. Every other row not met (the
 energy, the goal wl_crit_ratio, and the rows of parts not built yet) stands in
 `signoff/pending`. The worst point is the corner and supply where the figure sits.
 
@@ -180,8 +180,13 @@ than the bench waits there (`sa-crossings-offset` in `signoff/pending`).
 You also need KLayout with its Python module (for the kit's PCells and DRC deck), Magic and
 Netgen, and gdstk, which `.ci/run` installs from PyPI.
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores it took
-111 minutes in the run above (15:20 to 17:12), over the 100 minutes that the project bounds it
+CI runs `.ci/run`, which installs what it needs and calls `make test`. A second whole run, on a
+clean clone of commit de189eb (the same design, with text changes and the sa_offset_sigma row
+on the pending list), took 88 minutes on 8 cores (17:17 to 18:45) and ended in SIGNOFF OPEN
+with every row as in the run above; there the pattern quarters ran 441 and `wlcrit` 148
+minutes of run time, so the same work ran faster than the first time, for a reason not traced.
+On 8 cores the first run took
+111 minutes (15:20 to 17:12), over the 100 minutes that the project bounds it
 by and far over the 30 minutes that the specification aims at. The 70 pattern quarters take
 most of the time: each is a transistor run of the whole macro, about 3,000 PSP devices with
 the extracted column's wire capacitors in each of the eight bit slices, for 33 cycles, and
