@@ -3,7 +3,10 @@ wlcrit: critical word-line pulse with and without the negative bit-line kick
 .include slice_fixture.inc
 .include ../build/benches/slice_1.inc
 .param lowv=1 wlw=2n assist=1 wlstart=3n
-.option method=trap reltol=1e-3 chgtol=1e-16
+* Each operating point goes straight to gmin stepping, since the direct Newton solve never
+* converged on this deck; that saves about 15 % of a sample (43.9 against 51.3 s at sf_cold,
+* 0.90 V, with the same figures).
+.option method=trap reltol=1e-3 chgtol=1e-16 noopiter
 
 VDD vdd 0 {vdd}
 

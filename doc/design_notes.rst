@@ -731,7 +731,71 @@ mismatch at five of its seven cases, where the amplifier before attempts 4 and 5
 the trials near that figure left Q between the rails 2.8 ns after SAE, and the estimate from
 the latch's swing is -1.5 mV: the longer latch pMOS and reset devices resolve a split of a few
 millivolts more slowly than the bench waits. Reads in the macro split 100 mV or more at SAE,
-which the pattern rows check; the case stands in ``signoff/pending``.
+which the pattern rows check; the case stands in ``signoff/pending``. The entry "Latch nMOS
+share of the offset, and the mirrored amplifier" brings the row back under its limit.
+
+Latch nMOS share of the offset, and the mirrored amplifier
+----------------------------------------------------------
+
+*Failed.* ``sa_offset_sigma`` read 12.755 mV against 12 mV in the CI run of commit eb2de09,
+and 15.56 mV with ``--seed 2`` on the design before it. *Cause.* The latch nMOS, not the input
+pair, set the spread. Each device's gate was stepped by 10 mV in turn in the nominal deck of a
+``signoff sim ... offset`` run folder (tt, 1.2 V, extracted column, ngspice by hand, the
+kit's ``mos_tt`` section): the offset moved 14.3 and 13.4 mV for the latch nMOS (2/0.2 um,
+sigma of Vt 6.2 mV from the kit's 3.9 mV um), 4.8 to 5.1 mV for each input finger, and under
+1.2 mV for every other device. Weighted by each device's sigma of Vt, the latch nMOS gave 8.8
+and 8.3 mV, the four input fingers 2.6 to 2.8 mV each, and the root sum of squares was
+13.3 mV. At 1.2 V the input pair enters triode before the latch nMOS turn on, so DN and DP
+split less than the inputs do and the latch nMOS' mismatch is not divided down. A smaller
+tail lowered the larger step only to 13.3 mV (1 um) and 12.8 mV (0.6 um), and longer devices
+raised it (latch nMOS 2/0.3 um 15.0 mV, input pair at 0.3 um 15.8 mV).
+
+*Fix.* Latch nMOS 4/0.2 um: twice the area, at the length that keeps the three-device stack's
+headroom at 0.9 V. They take the two ends of the input row, where the dummies stood, and the
+tail is split into two 1 um halves, so the second row shrinks by as much as the first grows.
+The first three rows are drawn as mirror images about the TAIL spine, RBLB crosses the top on
+Metal5 to the mirror image of RBL's place, the router puts mirror partners on one track
+where both fit, and the input row's tracks are fixed by hand (attempt 7). The sense amplifier is 212.89 um2 and the column 884.96 um2 (``signoff run
+signoff/column.toml``, DRC and LVS clean).
+
+*Attempts* (``signoff sim signoff/mausel.toml offset --corner tt --samples 30``, 1.2 V,
+extracted column, sigma and mean of the samples; signoff's seed unless named):
+
+#. Latch nMOS 4/0.2 um at the ends of the input row, rows as before: 12.22 mV, mean +27 mV.
+   DN carried 12.2 fF of wire against 8.4 fF on DP, and the latch nMOS' steps were 18.5 and
+   9.7 mV. Rows mirrored next.
+#. First three rows mirrored about TAIL: 8.38 mV, mean -29 mV.
+#. RBLB crossing to the mirror image of RBL's place: 9.74 mV, mean -17.8 mV; RBL to DN
+   1.52 fF and RBLB to DP 1.53 fF, where they had been 1.53 and 1.25 fF.
+#. Mirror partners on one track (SN and SP, SET and RESET in the second row): 9.21 mV, mean
+   -29.8 mV; 11.24 mV with ``--seed 2``. Kept, and its mean taken up in attempt 7.
+#. Latch nMOS in the middle of the input row, so that SN and SP span only its middle: 13.51 mV,
+   mean +8.0 mV; 9.50 mV with ``--seed 2``. Rerun by hand with the kit's mismatch switched off
+   (mm_ok=0) outside the amplifier it gave 10.16 mV, and with it off in the amplifier 1.25 mV.
+   Withdrawn, since it fails on signoff's seed.
+#. Latch nMOS 5/0.2 um on attempt 4: 10.37 mV, 15.15 mV with ``--seed 2``. Withdrawn.
+#. Attempt 4 left a mean of about -30 mV, and ``make crossings`` found -34 to -40 mV with no
+   mismatch at five corners. SN and SP each span the whole input row, since each latch nMOS at
+   one end takes its gate from the other side, and the router had put SP beside the read
+   lines' track and SN beside the DN and DP track: DN to SN 3.71 fF against DP to SP 2.53 fF,
+   DP to SN 1.09 against DN to SP 0.07 fF, and RBL and RBLB 0.72 and 0.71 fF to SP against
+   0.09 fF to SN (deleting each from the netlist moved the nominal offset by +42, -16, +22 and
+   +10 mV). With SN and SP one each side of the DN and DP track, the read lines above SN and
+   TAIL below SP: +19.8 mV nominal at tt, 1.2 V, from RBLB to SN 0.75 fF and SP to TAIL
+   1.00 fF. With an empty track between SN and the read lines and between SP and TAIL as well
+   (the row's height is set by its devices, so the area does not change): 9.74 mV, mean
+   +3.8 mV; 11.58 mV, mean +7.0 mV, with ``--seed 2``. Kept.
+
+*Status.* Met on both seeds with attempt 7: 9.738 mV on signoff's seed and 11.582 mV with
+``--seed 2``, so the drawn amplifier's spread is about 10 to 11.5 mV against the 12 mV limit.
+The nominal offset (``signoff sim signoff/crossings/crossings.toml offset --samples 0``) is
++5.6 mV at tt, 1.2 V, -8.7 to +8.7 mV at ff_hot and -6.9 and -0.8 mV at ss_cold, 1.08 and
+1.2 V. ``signoff sim signoff/mausel.toml access --corner ss_cold`` gives t_access_std
+3.959 ns at 85 C, 1.08 V (3.966 ns in the CI run of commit eb2de09) and t_access_low 6.461 ns
+at 0 C, 0.90 V (6.468 ns). The latch nMOS' share stays the largest: in the final layout a
+10 mV step on each moves the nominal offset 15.3 and 13.8 mV, and the root sum of squares of
+the Vt terms is 10.4 mV. A wider input pair, which would divide it down, needs a row that the
+column's area does not leave.
 
 CI run of commit ee1f718
 ------------------------

@@ -31,16 +31,21 @@ WRITE_DRIVER_ROWS = [
     ("n", "XCLAMP XPDL XPDR XFWN XP1N XP2N1 XP2N2"),
 ]
 
+# A row's optional third item fixes its Metal3 tracks from the top. In the input row SN and SP
+# each span the whole row, since each latch nMOS at one end takes its gate from the other side,
+# so they sit one each side of the shared DN and DP track, and an empty track keeps each from
+# the read lines and from TAIL.
 SENSE_AMP_ROWS = [
-    ("n", "XDUML XINA1 XINB1 XINB2 XINA2 XDUMR"),
-    ("n", "XCNA XCNB XISN XIRN XISBN XIRBN XTAIL"),
-    ("p", "XCPA XCPB XRSN XRSP XRDN XRDP"),
+    ("n", "~XCNA ~XINA1 ~XINA2 | XINB2 XINB1 XCNB", "RBL RBLB / - / SN / DN DP / SP / - / TAIL"),
+    ("n", "~XISBN ~XISN ~XTAIL1 | XTAIL2 XIRN XIRBN"),
+    ("p", "~XRDN ~XRSN ~XCPA | XCPB XRSP XRDP"),
     ("p", "XISP XIRP XISBP XIRBP XQBP XQP"),
     ("p", "XSPA XSPB XRPA XRPB"),
     ("n", "XSNA XSNB XRNA XRNB XQBN XQN"),
 ]
 
-# The two halves' spines mirror about TAIL, so that each side of the latch sees the same neighbours
+# The first three rows are drawn as mirror images about the TAIL spine, and the two halves' spines
+# mirror about it, so that each side of the latch sees the same wires and neighbours
 SENSE_AMP_SPINES = ("SETB", "SET", "SN", "DN", "TAIL", "DP", "SP", "RESET", "RESETB")
 
 PCELL_SCRIPT = r"""
@@ -113,17 +118,35 @@ def read_netlist(name):
 
 
 class Row:
-    """Single MOS devices under one supply rail, with y measured from the rail's top edge."""
+    """Single MOS devices under one supply rail, with y measured from the rail's top edge.
 
-    def __init__(self, kind, names, devices):
+    A name written ~NAME is drawn as the mirror image: drain strip on the left, source strip on
+    the right and the gate contact left of the device. A "|" marks the row's mirror line, the
+    middle of the gap after the device before it. x0 is the first device's active left edge.
+    """
+
+    def __init__(self, kind, names, devices, x0=0.6, track_order=None):
         self.kind = kind
+        self.track_order = track_order
         self.shapes, self.references, self.pins = [], [], []
         self.active_top = -RAIL - 0.36
         self.active_bottom = self.bottom = 0.0
+        self.active_left = x0
+        self.mirror = None
         self.tracks = {}
-        x = 0.6
+        x, previous_flipped = x0, True
         for name in names:
+            if name == "|":
+                self.mirror = x - 0.285
+                continue
+            flipped = name.startswith("~")
+            name = name.lstrip("~")
             model, (drain, gate, source, _), w, l = devices[name]
+
+            # A mirrored device after a plain one would put both gate contacts in one gap
+            if flipped and not previous_flipped:
+                x += 0.6
+            previous_flipped = flipped
 
             # Place the device with its active top on the row line
             device = pcell("pmos" if "pmos" in model else "nmos", w=f"{w}u", l=f"{l}u", ng="1")
@@ -135,6 +158,8 @@ class Row:
 
             # Run supply strips up to the rail and give the others a via pad
             strips = sorted(boxes(device, M1), key=lambda box: box[0][0])
+            if flipped:
+                strips.reverse()
             for net, ((sx0, sy0), (sx1, sy1)) in ((source, strips[0]), (drain, strips[-1])):
                 sx0, sx1, sy0, sy1 = sx0 + dx, sx1 + dx, sy0 + dy, sy1 + dy
                 centre = (sx0 + sx1) / 2
@@ -144,13 +169,16 @@ class Row:
                     rect(self.shapes, M1, centre - 0.105, sy0, centre + 0.105, sy0 + 0.45)
                     self.pins.append((net, centre, sy0 + 0.145))
 
-            # Take the gate out below the device to a contact right of the drain.
+            # Take the gate out below the device to a contact beside the drain.
             # The contact sits one pitch from the drain via so that three stubs fit the device.
             (gx0, _), (gx1, _) = boxes(device, GATPOLY)[0]
             gx0, gx1 = gx0 + dx, gx1 + dx
-            pad, pad_y = x + width + 0.27, bottom - 0.335
+            pad, pad_y = (x - 0.27 if flipped else x + width + 0.27), bottom - 0.335
             rect(self.shapes, GATPOLY, gx0, bottom - 0.2, gx1, bottom + 0.01)
-            rect(self.shapes, GATPOLY, gx0, pad_y - 0.15, pad + 0.15, pad_y + 0.15)
+            if flipped:
+                rect(self.shapes, GATPOLY, pad - 0.15, pad_y - 0.15, gx1, pad_y + 0.15)
+            else:
+                rect(self.shapes, GATPOLY, gx0, pad_y - 0.15, pad + 0.15, pad_y + 0.15)
             square(self.shapes, CONT, pad, pad_y, 0.16)
             square(self.shapes, M1, pad, pad_y, 0.31)
             self.pins.append((gate, pad, pad_y))
@@ -160,8 +188,17 @@ class Row:
         self.right = x
         self.nets = {pin[0] for pin in self.pins}
 
-    def assign_tracks(self, spines, edge_nets):
-        """Pack one Metal3 track for each net, from the left; nets in edge_nets start at the left edge."""
+    def assign_tracks(self, spines, edge_nets, partners=None):
+        """Pack one Metal3 track for each net, from the left; nets in edge_nets start at the left edge.
+
+        A net whose mirror partner (in partners) already has a track takes the same one where it
+        is free, so that both see the same neighbours.
+        """
+        partners = partners or {}
+        if self.track_order:
+            if edge_nets:
+                raise SystemExit(f"a row with a track order takes no left port, but {edge_nets} start in it")
+            return self.place_tracks(spines)
         spans = []
         for net in self.nets:
             xs = [x for name, x, _ in self.pins if name == net] + ([spines[net]] if net in spines else [])
@@ -170,11 +207,29 @@ class Row:
         ends = []
         for left, right, net in sorted(spans):
             index = next((index for index, end in enumerate(ends) if left >= end + 0.22), len(ends))
+            partner = self.tracks.get(partners.get(net), (None,))[0]
+            if partner is not None and left >= ends[partner] + 0.22:
+                index = partner
             if index == len(ends):
                 ends.append(0)
             ends[index] = right
             self.tracks[net] = (index, left, right)
         self.bottom = min(self.bottom, -FIRST_TRACK - PITCH * (len(ends) - 1) - 0.1)
+
+    def place_tracks(self, spines):
+        """Put the nets on the tracks that track_order names, groups separated by "/" from the top; "-" leaves a track empty."""
+        groups = [[net for net in group.split() if net != "-"] for group in self.track_order.split("/")]
+        placed = {net: index for index, group in enumerate(groups) for net in group}
+        if set(placed) != self.nets:
+            raise SystemExit(f"track order {self.track_order!r} does not name the row's nets {sorted(self.nets)}")
+        for net in self.nets:
+            xs = [x for name, x, _ in self.pins if name == net] + ([spines[net]] if net in spines else [])
+            self.tracks[net] = (placed[net], min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.605))
+        for group in groups:
+            spans = sorted(self.tracks[net][1:] for net in group)
+            if any(later[0] < earlier[1] + 0.22 for earlier, later in zip(spans, spans[1:])):
+                raise SystemExit(f"nets {group} overlap on one track")
+        self.bottom = min(self.bottom, -FIRST_TRACK - PITCH * (len(groups) - 1) - 0.1)
 
     def track_y(self, net):
         return -FIRST_TRACK - PITCH * self.tracks[net][0]
@@ -196,7 +251,7 @@ class Row:
         if self.kind == "p":
             well_bottom = self.bottom - ROW_GAP if well_below else self.active_bottom - 0.31
             rect(shapes, NWELL, 0, well_bottom, width, 0.2)
-            rect(shapes, PSD, 0.42, self.active_bottom - 0.3, self.right - 0.39, self.active_top + 0.3)
+            rect(shapes, PSD, self.active_left - 0.18, self.active_bottom - 0.3, self.right - 0.39, self.active_top + 0.3)
         else:
             rect(shapes, PSD, 0.27, -0.43, width - 0.27, -0.01)
 
@@ -281,23 +336,43 @@ def draw_caps(cell, devices, field, spines, points):
     return min(island_y - 0.82, y1 - 0.6)
 
 
-def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=False, order=()):
+def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=False, order=(), centre=None,
+               mirror_ports=()):
     """Rows from the top down with Metal4 spines over them and the supply spines on Metal2 at the right.
 
     top_ports gives the x of each port on the top edge. Spines keep one pitch away from those
     places and from the places in keep_clear. The nets in order take the first free slots from
-    the left, in that order; the others then go near their pins.
+    the left, in that order; the others then go near their pins. With a centre net, the nets
+    in order sit on consecutive slots around that net's spine instead, and every row with a
+    mirror line is moved so that the line falls on it. For each pair (A, B) in mirror_ports,
+    port B crosses the top on Metal5 to the mirror image of port A's place, where its spine runs.
     """
     cell = gdstk.Cell(name)
-    rows = [Row(kind, names.split(), devices) for kind, names in rows]
+    rows_spec = [(spec[0], spec[1], spec[2] if len(spec) > 2 else None) for spec in rows]
+    rows = [Row(kind, names.split(), devices, track_order=order_) for kind, names, order_ in rows_spec]
+    middle = None
+    if centre:
+        # The mirror line goes as far left as every mirrored row allows, off the slot grid if need be
+        fixed = [*top_ports.values(), *keep_clear]
+        middle = round(max(row.mirror - row.active_left + 0.6 for row in rows if row.mirror is not None), 3)
+        places = [middle + PITCH * (at - order.index(centre)) for at in range(len(order))]
+        if not all(abs(x - other) > PITCH - 0.001 for x in places for other in fixed):
+            raise SystemExit(f"{name}: the spines around {centre} at x {middle:.2f} come too close to a port")
+        rows = [Row(row.kind, names.split(), devices, 0.6 + middle - row.mirror, order_) if row.mirror is not None else row
+                for row, (_, names, order_) in zip(rows, rows_spec)]
+    jogs = {second: round(2 * middle - top_ports[first], 3) for first, second in mirror_ports}
+    partners = {}
+    if centre:
+        pairs = [*mirror_ports, *zip(order[:order.index(centre)], reversed(order[order.index(centre) + 1:]))]
+        partners = {**dict(pairs), **{second: first for first, second in pairs}}
 
     # Size the cell and set the fixed spines
     width = max(row.right for row in rows) + 0.15 + PITCH + 0.45
     if caps:
         (c1, _), (c2, _), (cb, _) = (cap_size(devices, name) for name in ("XC1", "XC2", "XCB"))
         width = max(width, cb + 1.9, c1 + c2 + 3.7)
-    spines = {"VSS": width - 0.45, "VDD": width - 0.45 - PITCH, **top_ports}
-    fixed = [*top_ports.values(), *keep_clear]
+    spines = {"VSS": width - 0.45, "VDD": width - 0.45 - PITCH, **top_ports, **jogs}
+    fixed = [*top_ports.values(), *jogs.values(), *keep_clear]
     slots = [0.45 + PITCH * index for index in range(int((spines["VDD"] - 0.66) / PITCH))]
     slots = [x for x in slots if all(abs(x - other) > PITCH - 0.001 for other in fixed)]
     field = cap_field(devices, width) if caps else {}
@@ -316,8 +391,15 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
         # Keep the TopMetal1 drop under C2 1.64 um clear of the C1 plate
         (x, _), (size, _) = field["XC2"]
         ranges[devices["XC2"][1][0]] = (x + 0.1, x + size - 0.7)
-    for net, x in zip(order, [x for x in slots if x not in spines.values()]):
-        spines[net] = x
+    if centre:
+        for at, net in enumerate(order):
+            spines[net] = round(middle + PITCH * (at - order.index(centre)), 3)
+        slots = [x for x in slots if all(abs(x - spines[net]) > PITCH - 0.001 for net in order)]
+        if spines[order[-1]] > spines["VDD"] - PITCH + 0.001:
+            raise SystemExit(f"{name}: the spines around {centre} reach the supply spines")
+    else:
+        for net, x in zip(order, [x for x in slots if x not in spines.values()]):
+            spines[net] = x
     wanted = [net for net in rows_of if net not in spines and (len(rows_of[net]) > 1 or net in ranges)]
     wanted.sort(key=lambda net: (net not in ranges, ranges[net][1] - ranges[net][0] if net in ranges else 0,
                                  sum(xs[net]) / len(xs[net])))
@@ -333,7 +415,7 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
     top = 0.0
     for row, below in zip(rows, rows[1:] + [None]):
         edge_nets = [net for net in left_ports if net in row.nets and not any(net == label[0] for label in labels)]
-        row.assign_tracks(spines, edge_nets)
+        row.assign_tracks(spines, edge_nets, partners if row.mirror is not None else None)
         for net in edge_nets:
             y = top + row.track_y(net)
             labels.append((net, M3, 0, y - 0.1, 0.4, y + 0.1))
@@ -356,6 +438,13 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
         rect(shapes, M3, x - 0.1, -0.445, x + 0.1, edge_top)
         labels.append((net, M3, x - 0.1, edge_top - 0.4, x + 0.1, edge_top))
         points[net].append(-0.3)
+
+        # A mirrored port steps up to Metal5 over its via and crosses to its spine
+        if net in jogs:
+            rect(shapes, M4, x - 0.1, -0.445, x + 0.1, edge_top)
+            square(shapes, VIA4, x, -0.3, 0.19)
+            square(shapes, VIA4, jogs[net], -0.3, 0.19)
+            rect(shapes, M5, min(x, jogs[net]) - 0.145, -0.4, max(x, jogs[net]) + 0.145, -0.2)
 
     # Draw the spines
     for net, x in spines.items():
@@ -393,12 +482,9 @@ def write_driver():
 
 def sense_amp():
     devices = read_netlist("sense_amp")
-
-    # Add the input row's end dummies, shorted to VSS and sized like the input devices
-    for name in ("XDUML", "XDUMR"):
-        devices[name] = ("sg13_lv_nmos", ["VSS"] * 4, *devices["XINA1"][2:])
     return draw_block("sense_amp", devices, SENSE_AMP_ROWS, {"RBL": RBL_X, "RBLB": RBLB_X}, ["SAE", "Q"],
-                      keep_clear=(WBL_X, WBLB_X), order=SENSE_AMP_SPINES)
+                      keep_clear=(WBL_X, WBLB_X), order=SENSE_AMP_SPINES, centre="TAIL",
+                      mirror_ports=[("RBL", "RBLB")])
 
 
 def main():

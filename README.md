@@ -124,7 +124,11 @@ bitcells with its ties, precharge, keeper and mux leg (`layout/colpair.py`, poly
 write driver and sense amplifier (`layout/periphery.py`, the kit's MOS and cap_cmim PCells).
 The sense amplifier sits at the bottom, the write driver above it with its three MIM
 capacitors over its transistors and its two pMOS kick-node capacitors in its top row, and
-the pair on top. `signoff run signoff/column.toml` judges DRC (the kit's KLayout deck), LVS,
+the pair on top. The sense amplifier's first three rows (latch nMOS and input pair, tail
+and isolation inverters, latch pMOS and reset devices) are drawn as mirror images about its
+TAIL spine, and RBLB crosses its top on Metal5 to the mirror image of RBL's place, so that
+the two halves see the same wires (`doc/design_notes.rst`, "Latch nMOS share of the offset,
+and the mirrored amplifier"). `signoff run signoff/column.toml` judges DRC (the kit's KLayout deck), LVS,
 the extracted netlist and a read of the column alone. The figures below come from `signoff
 run signoff/column.toml` (areas) and `signoff extract signoff/column.toml CELL` (wire, the sum
 of the extracted wire capacitors, each net's coupling counted once) on the layout of the
@@ -135,8 +139,8 @@ commit that the Results name.
 | bitcell (pitch) | 2.89 x 1.88 um | 5.43 um2 (10.59 um2 as the single drawn cell, with its tie row and rails) | |
 | colpair | 2.89 x 38.77 um (3.18 um with the ground rails that straddle its edges) | 123.3 um2 | 58.4 fF |
 | write_driver | 11.34 x 19.41 um | 220.1 um2 | 78.7 fF |
-| sense_amp | 11.42 x 19.56 um | 223.4 um2 | 74.5 fF |
-| column | 11.42 x 77.74 um (11.57 um with the rails) | 899.1 um2, against the 900 um2 limit | 223.8 fF |
+| sense_amp | 11.36 x 18.74 um | 212.9 um2 | 75.1 fF |
+| column | 11.36 x 76.92 um (11.51 um with the rails) | 884.96 um2, against the 900 um2 limit | 223.7 fF |
 
 The bitcell's devices are 0.15/0.13 um (pull-up), 0.15/0.3 um (pull-down) and 0.15/0.6 um
 (access); `doc/design_notes.rst` ("Unassisted write too fast for the assist to halve
@@ -144,7 +148,7 @@ WL_crit") holds the sweep that chose the access length, and `doc/cell_sweep.png`
 Each bit line carries 11.5 fF (BL) and 11.2 fF (BLB) of extracted wire, which the schematic
 bit slice models as 11 fF on its second pair only (`tests/test_loads.py` fails if an estimate
 is put back on the drawn pair's lines). The read lines pass the write driver on Metal4 and
-carry 9.3 (RBL) and 10.8 fF (RBLB), and the write driver's inner nets 5 to 17 fF each, for
+carry 8.6 (RBL) and 10.8 fF (RBLB), and the write driver's inner nets 5 to 17 fF each, for
 which its gates were sized up (`doc/design_notes.rst`, "Drawn column slower than its
 schematic"). `signoff/mausel.toml` gives the column its layout, so every macro and slice
 bench runs the column as Magic's extracted netlist (its wire loads, not the schematic's);
