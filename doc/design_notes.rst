@@ -1026,3 +1026,33 @@ ended in SIGNOFF OPEN with every figure as above. Its run times summed by bench 
 minutes for ``pattern`` and 148 for ``wlcrit``, against 553 and 204 in the first run, with
 nothing else running on the machine in either; why the same runs took a fifth less is not
 traced, so the margin under 100 minutes is not to be relied on.
+
+CI run of commit 3aa777e
+------------------------
+
+The whole ``.ci/run`` on a clean clone of commit 3aa777e (the mirrored sense amplifier with
+4/0.2 um latch nMOS, and ``wlcrit`` going straight to gmin stepping) with an empty HOME ran
+from 22:12 to 23:40 on 2026-12-25, 88 minutes on 8 cores, and ended in SIGNOFF OPEN.
+sa_offset_sigma read 9.738 mV, as the ``signoff sim`` before it had given (entry "Latch nMOS
+share of the offset, and the mirrored amplifier"), and left the pending list. Every other
+row kept its verdict: the writing quarters under mismatch left 0 cells wrong, nbl_written_std
+wrote all 60 samples, wl_crit read 0.480 ns and wl_crit_off 0.606 ns (the goal ratio 0.792,
+against 0.820 before, since the new netlist moved signoff's draw), the depths 9.021 to
+12.924 % and 13.052 to 18.771 %, snm_halfsel 95.3 mV, t_access_std 3.959 ns and t_access_low
+6.453 ns, the energy 3.050 pJ and the leakage 3,993 nA.
+
+Run time, from the start and end times of each run folder (wall time of runs with eight side
+by side, summed by bench): ``pattern`` 451 minutes over 70 quarters (5.5 to 8.0 minutes
+each), ``wlcrit`` 133 minutes over 150 samples (45 to 99 s, 53 s on average), ``halfsel``
+30, ``access`` 17, ``nbl`` 15, ``unaccessed`` 13, ``function`` 8, ``offset`` 6, ``energy``
+and ``leakage`` 1 each: 675 minutes, 84 on eight workers. ``wlcrit`` was traced first
+(``rusage`` after each analysis in a run folder's deck at sf_cold, 0.90 V): a sample ran ten
+transients of 2.0 to 3.0 s, and each operating point before them took about 1.6 s more,
+because its direct Newton solve never converged and dynamic gmin stepping followed every
+time. With ``noopiter`` the sample took 43.9 s against 51.3 s with the same figures, and the
+deck now carries it. A pattern quarter spends 92 % of its time loading the devices (306 of
+334 s at ss_cold, 0.90 V: 4,464 time points, 885 of them rejected, and 20,189 iterations);
+vntol=1e-5, with abstol=1e-10 as well, left the time within 1 %, as in the entry "Macro cycle
+over the simulation budget". The ten writing quarters under mismatch still started last, from
+23:25, and the last two could start only at 23:32, so they ran on their own for the last
+8 minutes. The item stays in ``signoff/pending`` as ``simulation-cost``.

@@ -270,8 +270,12 @@ The column drawn and extracted was read against the specification and the revise
        then found a systematic offset of -140 mV from the drawn amplifier's wire; the
        amplifier's spines were re-placed and its latch pMOS and reset devices lengthened:
        mean -2.7 mV and sigma 11.39 mV at tt, but 15.56 mV with ``--seed 2`` (design notes).
-       In the CI run of commit eb2de09 the row read 12.755 mV on signoff's seed.
-     - row sa_offset_sigma: open, unmet in ``signoff/pending`` with five recorded attempts
+       In the CI run of commit eb2de09 the row read 12.755 mV on signoff's seed. The latch nMOS
+       were then found to set the spread; at 4/0.2 um, with the amplifier drawn as two mirrored
+       halves, the row reads 9.738 mV (CI run of commit 3aa777e) and 11.582 mV with
+       ``--seed 2``, with a mean of +3.8 mV (design notes, "Latch nMOS share of the offset, and
+       the mirrored amplifier").
+     - row sa_offset_sigma: met
    * - 24
      - The assist did not halve WL_crit: the kick came as the word line reached VDD, after most
        cells had flipped.
@@ -313,7 +317,8 @@ The column drawn and extracted was read against the specification and the revise
    * - 28
      - The crossing runs were made before the drawn column went in place.
      - moderate
-     - ``make crossings`` again on the final cell, clamp and capacitors: 33 of 35 cases pass;
+     - ``make crossings`` again on the final cell, clamp, capacitors and mirrored sense
+       amplifier (commit 3aa777e): 33 of 35 cases pass;
        ``offset`` at ss_cold, 0.90 V, with either passive corner gives no settled figure
        (``sa-crossings-offset`` in ``signoff/pending``).
      - ``doc/crossings.rst``

@@ -59,17 +59,14 @@ and 1.08 V and a 6 ns cycle at 1.2 V; a shorter cycle has not been simulated.
 ## Results
 
 The figures below are from the CI run (`.ci/run`, which calls `make test`) on a clean
-clone of commit eb2de09 with an empty HOME, on 2026-12-25 from 15:20 to 17:12 UTC, with
+clone of commit 3aa777e with an empty HOME, on 2026-12-25 from 22:12 to 23:40 UTC, with
 signoff's fixed mismatch seeds. In every bench the column (16 bitcells, precharge and
 keeper, mux leg, write driver and sense amplifier) runs as the netlist that Magic extracts
 from the drawn layout (see Layout); the second pair of each bit slice, the decoder, the
 timing block and the control logic are schematic, with estimated wire loads. signoff labels
 every row "on the schematic" because those cells have no layout yet, so the table says
-"extracted column". The run's verdict was SIGNOFF FAIL on one row, sa_offset_sigma, which
-read 12.755 mV against 12 mV and was not yet on the pending list; it now stands there with its
-five recorded attempts, and the whole CI run of commit de189eb read SIGNOFF OPEN with the same
-figures. Every other row not met (the
-energy, the goal wl_crit_ratio, and the rows of parts not built yet) stands in
+"extracted column". The run's verdict was SIGNOFF OPEN: every row not met (the energy, the
+goal wl_crit_ratio, the leakage stretch row and the rows of parts not built yet) stands in
 `signoff/pending`. The worst point is the corner and supply where the figure sits.
 
 | Row | Limit | Figure (extracted column) | Worst point | State |
@@ -80,20 +77,20 @@ energy, the goal wl_crit_ratio, and the rows of parts not built yet) stands in
 | pattern_085: checkerboard and inverse, 0.85 V (stretch) | 0 bits | 0 bits in 20 quarters | every corner | met |
 | pattern_write_low_mismatch (project row): both patterns written, every cell checked, 3 samples | 0 cells | 0 cells in 6 runs | sf_cold, 0.90 V | met |
 | pattern_write_std_mismatch (project row): the same, 2 samples | 0 cells | 0 cells in 4 runs | sf_cold, 1.32 V | met |
-| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.490 ns | ss_cold | met |
-| wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 0.598 ns | ss_cold | met |
-| wl_crit_ratio (goal) | at most 0.5 | 0.820 | ss_cold | open |
-| nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 9.020 to 12.921 % | ff_hot, ss_cold 1.32 V | met |
-| nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 13.050 to 18.767 % | ff_hot, ss_cold 1.08 V | met |
+| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.480 ns | ss_cold | met |
+| wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 0.606 ns | ss_cold | met |
+| wl_crit_ratio (goal) | at most 0.5 | 0.792 | ss_cold | open |
+| nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 9.021 to 12.924 % | ff_hot, ss_cold 1.32 V | met |
+| nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 13.052 to 18.771 % | ff_hot, ss_cold 1.08 V | met |
 | nbl_written_std (project row): written at 1.32 V, 60 samples | at least 1 | 1 in every sample | ff_hot, sf_cold | met |
 | unaccessed_flips_std, _low, _std_fs, _low_fs | 0 cells | 0 cells in 160 runs | ff_hot, fs_hot | met |
-| snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 95.6 mV | fs_hot | met |
+| snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 95.3 mV | fs_hot | met |
 | halfsel_flips | 0 cells | 0 cells in 150 runs | | met |
-| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.966 ns | ss_cold, 85 C | met |
-| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 6.468 ns | ss_cold, 0 C | met |
-| sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 12.755 mV | tt | open |
-| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 3.034 pJ | tt | open |
-| leakage: standby current (stretch) | at most 400 nA | 4,009 nA | ff_hot, 1.32 V | open |
+| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.959 ns | ss_cold, 85 C | met |
+| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 6.453 ns | ss_cold, 0 C | met |
+| sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 9.738 mV | tt | met |
+| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 3.050 pJ | tt | open |
+| leakage: standby current (stretch) | at most 400 nA | 3,993 nA | ff_hot, 1.32 V | open |
 | model_agreement, logic and flow rows | | not built | | open |
 
 Each pattern point runs as four quarters of 32 accesses: the checkerboard written over its
@@ -106,16 +103,16 @@ chosen by a sweep of the cell against both WL_crit figures and the written flag 
 (`doc/design_notes.rst`, "Unassisted write too fast for the assist to halve WL_crit", and
 `doc/cell_sweep.png`). On the sweep's two seeds it halved WL_crit at sf_cold (ratios 0.392
 and 0.437), but on signoff's seed in the run above no sample writes slowly without the assist,
-and the goal reads 0.820 ("The goal wl_crit_ratio on the macro's draw"). The kick falls 0.25
+and the goal reads 0.792 ("The goal wl_crit_ratio on the macro's draw"). The kick falls 0.25
 to 0.66 ns before the word line's 50 % rise, with the line at most 1.71 % of VDD above VSS as
 the plate falls, and the write word line stays open 1.04 to 1.62 ns at 0.90 V, at least
 twice the assisted WL_crit at every corner (`signoff sim signoff/mausel.toml nbl --samples
-0` on commit eb2de09, in the design notes). Two margins are thin: t_access_std is 34 ps under
-its limit, and the column's area is 0.94 um2 under its 900 um2. sa_offset_sigma is 12.755 mV
-against 12 mV on signoff's seed; it read 11.39 mV in the run of commit ee1f718 and 15.56 mV
-with a second seed, so the drawn amplifier's spread sits at the limit and the verdict has
-hung on the draw. The energy is 3.034 pJ: control 0.600, timing 0.500, decoder 0.191 and bit
-slices 1.744 pJ.
+0` on commit eb2de09, in the design notes; the write path has not changed since). t_access_std
+is 41 ps under its limit. sa_offset_sigma is 9.738 mV on signoff's seed and 11.582 mV with
+`--seed 2` (`signoff sim`, same design), so the drawn amplifier's spread is about 10 to
+11.5 mV against 12 mV; the latch nMOS are now 4/0.2 um and the amplifier is drawn as two
+mirrored halves ("Latch nMOS share of the offset, and the mirrored amplifier"). The energy
+is 3.050 pJ: control 0.601, timing 0.509, decoder 0.191 and bit slices 1.748 pJ.
 
 ## Layout
 
@@ -177,28 +174,26 @@ make crossings  # each block's shortest bench at the crossing corners, writes do
 ```
 
 The committed `doc/crossings.rst` is the `make crossings` run made with the extracted
-column on the design of commit eb2de09: 33 of its 35 cases pass; `offset` gives no settled figure at
-ss_cold, 0.90 V, because the drawn amplifier resolves a split of a few millivolts more slowly
-than the bench waits there (`sa-crossings-offset` in `signoff/pending`).
+column on the design of commit 3aa777e: 33 of its 35 cases pass, and `offset` gives -9.5 to
++8.3 mV with no mismatch at five of its seven cases; at ss_cold, 0.90 V, it gives no settled
+figure, because the drawn amplifier resolves a split of a few millivolts more slowly than the
+bench waits there (`sa-crossings-offset` in `signoff/pending`).
 
 You also need KLayout with its Python module (for the kit's PCells and DRC deck), Magic and
 Netgen, and gdstk, which `.ci/run` installs from PyPI.
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. A second whole run, on a
-clean clone of commit de189eb (the same design, with text changes and the sa_offset_sigma row
-on the pending list), took 88 minutes on 8 cores (17:17 to 18:45) and ended in SIGNOFF OPEN
-with every row as in the run above; there the pattern quarters ran 441 and `wlcrit` 148
-minutes of run time, so the same work ran faster than the first time, for a reason not traced.
-On 8 cores the first run took
-111 minutes (15:20 to 17:12), over the 100 minutes that the project bounds it
-by and far over the 30 minutes that the specification aims at. The 70 pattern quarters take
-most of the time: each is a transistor run of the whole macro, about 3,000 PSP devices with
-the extracted column's wire capacitors in each of the eight bit slices, for 33 cycles, and
-took 6.7 to 8.9 minutes, 553 minutes together. `wlcrit`, with 150 mismatch samples of a
-bisection, took 204 minutes together, and all other benches 112. The ten writing quarters
-under mismatch were started last, from 16:56, and the last two only as the first ones ended
-at 17:04, so they ran on their own until 17:12. The design notes
-record the cost of each bench and step ("CI run of commit eb2de09").
+CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores the run
+above took 88 minutes (22:12 to 23:40), within the 100 minutes that the project bounds it by
+but far over the 30 minutes that the specification aims at; the runs of commits eb2de09 and
+de189eb took 111 and 88 minutes. The 70 pattern quarters take most of the time: each is a
+transistor run of the whole macro, about 3,000 PSP devices with the extracted column's wire
+capacitors in each of the eight bit slices, for 33 cycles, and took 5.5 to 8.0 minutes, 451
+minutes together. `wlcrit`, with 150 mismatch samples of a bisection, took 133 minutes
+together (53 s a sample, against 82 and 59 s in the runs of commits eb2de09 and de189eb;
+each of its operating points now goes straight to gmin stepping, which saved 15 % of a sample
+in a run by hand), and all other benches 91. The ten writing quarters under
+mismatch started last, from 23:25, and the last two only at 23:32, so they ran on their own
+until 23:40. The design notes record the cost of each bench ("CI run of commit 3aa777e").
 
 ## Layout of the repository
 
