@@ -762,7 +762,7 @@ signoff/column.toml``, DRC and LVS clean).
 extracted column, sigma and mean of the samples; signoff's seed unless named):
 
 #. Latch nMOS 4/0.2 um at the ends of the input row, rows as before: 12.22 mV, mean +27 mV.
-   DN carried 12.2 fF of wire against 8.4 fF on DP, and the latch nMOS' steps were 18.5 and
+   DN carried 12.2 fF of wire against 9.0 fF on DP, and the latch nMOS' steps were 18.5 and
    9.7 mV. Rows mirrored next.
 #. First three rows mirrored about TAIL: 8.38 mV, mean -29 mV.
 #. RBLB crossing to the mirror image of RBL's place: 9.74 mV, mean -17.8 mV; RBL to DN
@@ -791,8 +791,8 @@ extracted column, sigma and mean of the samples; signoff's seed unless named):
 The nominal offset (``signoff sim signoff/crossings/crossings.toml offset --samples 0``) is
 +5.6 mV at tt, 1.2 V, -8.7 to +8.7 mV at ff_hot and -6.9 and -0.8 mV at ss_cold, 1.08 and
 1.2 V. ``signoff sim signoff/mausel.toml access --corner ss_cold`` gives t_access_std
-3.959 ns at 85 C, 1.08 V (3.966 ns in the CI run of commit eb2de09) and t_access_low 6.461 ns
-at 0 C, 0.90 V (6.468 ns). The latch nMOS' share stays the largest: in the final layout a
+3.959 ns at 85 C, 1.08 V (3.966 ns in the CI run of commit eb2de09) and t_access_low 6.453 ns
+at 0 C, 0.90 V, LOWV = 1 (6.468 ns). The latch nMOS' share stays the largest: in the final layout a
 10 mV step on each moves the nominal offset 15.3 and 13.8 mV, and the root sum of squares of
 the Vt terms is 10.4 mV. A wider input pair, which would divide it down, needs a row that the
 column's area does not leave.
