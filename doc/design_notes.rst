@@ -745,8 +745,9 @@ kit's ``mos_tt`` section): the offset moved 14.3 and 13.4 mV for the latch nMOS 
 sigma of Vt 6.2 mV from the kit's 3.9 mV um), 4.8 to 5.1 mV for each input finger, and under
 1.2 mV for every other device. Weighted by each device's sigma of Vt, the latch nMOS gave 8.8
 and 8.3 mV, the four input fingers 2.6 to 2.8 mV each, and the root sum of squares was
-13.3 mV. At 1.2 V the input pair enters triode before the latch nMOS turn on, so DN and DP
-split less than the inputs do and the latch nMOS' mismatch is not divided down. A smaller
+13.3 mV. So the input pair does not divide the latch nMOS' mismatch down; a likely cause, not
+checked on the waveforms, is that at 1.2 V the input pair enters triode before the latch nMOS
+turn on, so that DN and DP split less than the inputs do. A smaller
 tail lowered the larger step only to 13.3 mV (1 um) and 12.8 mV (0.6 um), and longer devices
 raised it (latch nMOS 2/0.3 um 15.0 mV, input pair at 0.3 um 15.8 mV).
 

@@ -2,7 +2,7 @@
 .subckt sense_amp RBL RBLB SAE Q VDD VSS
 
 * clocked tail
-XTAIL1 TAIL SAE VSS VSS sg13_lv_nmos w=1u l=0.13u $ two 1 um halves set the evaluation current for about 1 ns SAE to Q at ss 0.9 V and keep their row 1 um tall
+XTAIL1 TAIL SAE VSS VSS sg13_lv_nmos w=1u l=0.13u $ 2 um in all sets the evaluation current; two 1 um halves keep their row 1 um tall
 XTAIL2 TAIL SAE VSS VSS sg13_lv_nmos w=1u l=0.13u $ same as XTAIL1
 
 * input pair, two fingers a side, drawn with the latch nMOS as mirror images about the middle
@@ -12,9 +12,9 @@ XINB1 DP RBLB TAIL VSS sg13_lv_nmos w=3u l=0.17u $ same as XINA1
 XINB2 DP RBLB TAIL VSS sg13_lv_nmos w=3u l=0.17u $ same as XINA1
 
 * cross-coupled pair
-XCNA SN SP DN VSS sg13_lv_nmos w=4u l=0.2u $ the largest share of the offset: a 10 mV Vt step moves it 14 to 15 mV, since the input pair runs in triode; 0.8 um2 takes sigma of Vt from 6.2 mV (2/0.2) to 4.4 mV, short L keeps headroom in the three-device stack at 0.9 V
+XCNA SN SP DN VSS sg13_lv_nmos w=4u l=0.2u $ the largest share of the offset: a 10 mV Vt step moves it 14 to 15 mV, so the input pair does not divide it down; 0.8 um2 takes sigma of Vt from 6.2 mV (2/0.2) to 4.4 mV, short L keeps headroom in the three-device stack at 0.9 V
 XCNB SP SN DP VSS sg13_lv_nmos w=4u l=0.2u $ same as XCNA
-XCPA SN SP VDD VDD sg13_lv_pmos w=1u l=0.6u $ restores the losing side; 0.6 um against 0.3 um took the drawn amplifier from 12.7 to 11.9 mV sigma and +26 to -4 mV mean
+XCPA SN SP VDD VDD sg13_lv_pmos w=1u l=0.6u $ restores the losing side; 0.6 um against 0.3 um took the drawn amplifier, before its mirrored layout, from 12.7 to 11.9 mV sigma and +26 to -4 mV mean
 XCPB SP SN VDD VDD sg13_lv_pmos w=1u l=0.6u $ same as XCPA
 
 * reset while SAE is low
