@@ -199,11 +199,7 @@ class Row:
             if edge_nets:
                 raise SystemExit(f"a row with a track order takes no left port, but {edge_nets} start in it")
             return self.place_tracks(spines)
-        spans = []
-        for net in self.nets:
-            xs = [x for name, x, _ in self.pins if name == net] + ([spines[net]] if net in spines else [])
-            left = 0 if net in edge_nets else min(xs) - 0.145
-            spans.append((left, max(max(xs) + 0.145, left + 0.75), net))
+        spans = [(*self.span(net, spines, net in edge_nets), net) for net in self.nets]
         ends = []
         for left, right, net in sorted(spans):
             index = next((index for index, end in enumerate(ends) if left >= end + 0.22), len(ends))
@@ -216,6 +212,12 @@ class Row:
             self.tracks[net] = (index, left, right)
         self.bottom = min(self.bottom, -FIRST_TRACK - PITCH * (len(ends) - 1) - 0.1)
 
+    def span(self, net, spines, from_edge=False):
+        """Left and right end of a net's track: its pins and its spine, at least 0.75 um long."""
+        xs = [x for name, x, _ in self.pins if name == net] + ([spines[net]] if net in spines else [])
+        left = 0 if from_edge else min(xs) - 0.145
+        return left, max(max(xs) + 0.145, left + 0.75)
+
     def place_tracks(self, spines):
         """Put the nets on the tracks that track_order names, groups separated by "/" from the top; "-" leaves a track empty."""
         groups = [[net for net in group.split() if net != "-"] for group in self.track_order.split("/")]
@@ -223,8 +225,7 @@ class Row:
         if set(placed) != self.nets:
             raise SystemExit(f"track order {self.track_order!r} does not name the row's nets {sorted(self.nets)}")
         for net in self.nets:
-            xs = [x for name, x, _ in self.pins if name == net] + ([spines[net]] if net in spines else [])
-            self.tracks[net] = (placed[net], min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.605))
+            self.tracks[net] = (placed[net], *self.span(net, spines))
         for group in groups:
             spans = sorted(self.tracks[net][1:] for net in group)
             if any(later[0] < earlier[1] + 0.22 for earlier, later in zip(spans, spans[1:])):
@@ -350,7 +351,7 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
     cell = gdstk.Cell(name)
     rows_spec = [(spec[0], spec[1], spec[2] if len(spec) > 2 else None) for spec in rows]
     rows = [Row(kind, names.split(), devices, track_order=order_) for kind, names, order_ in rows_spec]
-    middle = None
+    jogs, partners = {}, {}
     if centre:
         # The mirror line goes as far left as every mirrored row allows, off the slot grid if need be
         fixed = [*top_ports.values(), *keep_clear]
@@ -360,9 +361,7 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
             raise SystemExit(f"{name}: the spines around {centre} at x {middle:.2f} come too close to a port")
         rows = [Row(row.kind, names.split(), devices, 0.6 + middle - row.mirror, order_) if row.mirror is not None else row
                 for row, (_, names, order_) in zip(rows, rows_spec)]
-    jogs = {second: round(2 * middle - top_ports[first], 3) for first, second in mirror_ports}
-    partners = {}
-    if centre:
+        jogs = {second: round(2 * middle - top_ports[first], 3) for first, second in mirror_ports}
         pairs = [*mirror_ports, *zip(order[:order.index(centre)], reversed(order[order.index(centre) + 1:]))]
         partners = {**dict(pairs), **{second: first for first, second in pairs}}
 
