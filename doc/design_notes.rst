@@ -764,7 +764,12 @@ extracted column, sigma and mean of the samples; signoff's seed unless named):
 
 #. Latch nMOS 4/0.2 um at the ends of the input row, rows as before: 12.22 mV, mean +27 mV.
    DN carried 12.2 fF of wire against 9.0 fF on DP, and the latch nMOS' steps were 18.5 and
-   9.7 mV. Rows mirrored next.
+   9.7 mV. Rows mirrored next. A build before it, with XCNB left at 2 um by a slip in the
+   netlist, passed LVS (the schematic carried the same slip) but failed ``read_wrong`` of
+   ``signoff run signoff/column.toml`` at ss_cold: Q fell 1.01 ns after SAE, and
+   ``benches/column.sp`` samples it 0.8 ns after SAE. The earlier amplifier passed that check
+   only because Q already held the expected value from the operating point, so the check does
+   not time a read that has to turn Q over; that is not mended yet.
 #. First three rows mirrored about TAIL: 8.38 mV, mean -29 mV.
 #. RBLB crossing to the mirror image of RBL's place: 9.74 mV, mean -17.8 mV; RBL to DN
    1.52 fF and RBLB to DP 1.53 fF, where they had been 1.53 and 1.25 fF.
