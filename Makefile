@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRESETS := build/benches/preset_inverse.inc
 
-.PHONY: all build netlists benches layout rules test unit signoff pending crossings clean
+.PHONY: all build netlists benches layout rules test unit signoff pending crossings model-long clean
 
 all: build
 	$(SIGNOFF) sim signoff/mausel.toml function --corner tt
@@ -53,6 +53,10 @@ pending:
 # Each block's shortest bench at the crossing corners, outside CI; writes doc/crossings.rst
 crossings: benches
 	$(PYTHON) benches/crossings.py
+
+# March C- and 10,000 random accesses through the model in each range; writes doc/model_runs.rst
+model-long:
+	$(PYTHON) model/long.py
 
 clean:
 	rm -rf build
