@@ -1062,3 +1062,35 @@ vntol=1e-5, with abstol=1e-10 as well, left the time within 1 %, as in the entry
 over the simulation budget". The ten writing quarters under mismatch still started last, from
 23:25, and the last two could start only at 23:32, so they ran on their own for the last
 8 minutes. The item stays in ``signoff/pending`` as ``simulation-cost``.
+
+Planted faults that no short bench caught
+-----------------------------------------
+
+*Failed.* The first choice of circuit fault for the model was the sense amplifier's input
+pair drawn at half its width (four fingers of 1.5/0.17 um instead of 3/0.17 um, schematic and
+layout together, since ``layout/periphery.py`` takes its sizes from ``spice/sense_amp.sp``).
+The column still passed DRC and LVS, and no short bench failed on it: ``signoff sim
+signoff/mausel.toml offset --samples 30`` gave sa_offset_sigma 11.996 mV against the 12 mV
+limit (9.738 mV without the fault), and ``access`` at ss_cold gave t_access_std 3.934 ns
+(3.959 ns without it). A tail split into two 0.5 um halves did fail t_access_std, at 4.059 ns
+(ss_cold, 1.08 V, 85 C), but only by 59 ps, and the row runs ten macro reads, which the
+faults check would add to the end of every CI run. Latch nMOS of 2/0.2 um were drawn with a
+device that reaches its net only through the well, so LVS failed before any bench ran.
+
+*Cause.* At the typical corner the latch nMOS, not the input pair, set most of the offset
+(entry "Latch nMOS share of the offset, and the mirrored amplifier"), so halving the pair's
+area raises the spread by less than the margin to the limit. A weaker pair also discharges
+DN and DP a little later but the split at SAE is large, so the read does not slow.
+
+*Fix.* The circuit fault that moves a figure of the model is now the standard-range coupling
+capacitor C1 drawn at C2's size (``tests/faults/small_kick_capacitor.patch``): the model
+takes the negative bit-line depth from the column, and ``nbl`` at tt gives 5.1 to 7.1 % of
+VDD in the standard range and 10.4 to 13.3 % in the low range, both outside their windows
+(``signoff sim signoff/mausel.toml nbl --corner tt`` on the patched copy). The other
+circuit fault ends the kick with the write window instead of after the word line has fallen
+(``kick_ends_with_window.patch``): the clamp then closes while the decoder still holds the
+word line open, and the line is 1.1 to 2.6 % of VDD above VSS as the word line falls at tt
+and ss_cold. The layout fault widens the bitcell's Metal2 word line to 0.905 um, 0.2 um from
+the bit-line contact pads (``wide_word_line.patch``), which the kit's DRC deck reports as
+M2.b at 48 places in the column. It stands in ``signoff/column.toml``, because
+``signoff/mausel.toml`` is of kind models, whose checks include no DRC.
