@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRESETS := build/benches/preset_inverse.inc
 
-.PHONY: all build netlists benches layout rules test unit signoff pending crossings model-long clean
+.PHONY: all build netlists benches layout rules test unit signoff pending crossings model-long plots clean
 
 all: build
 	$(SIGNOFF) sim signoff/mausel.toml function --corner tt
@@ -57,6 +57,11 @@ crossings: benches
 # March C- and 10,000 random accesses through the model in each range; writes doc/model_runs.rst
 model-long:
 	$(PYTHON) model/long.py
+
+# The datasheet's plots from the last sign-off run; RUN names it in each title
+plots:
+	$(if $(RUN),,$(error give RUN, the name of the run, for example RUN="CI run of commit 1234567"))
+	$(PYTHON) doc/plots.py build/signoff/mausel/spec/values.csv --run "$(RUN)"
 
 clean:
 	rm -rf build

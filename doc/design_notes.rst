@@ -1094,3 +1094,108 @@ and ss_cold. The layout fault widens the bitcell's Metal2 word line to 0.905 um,
 the bit-line contact pads (``wide_word_line.patch``), which the kit's DRC deck reports as
 M2.b at 48 places in the column. It stands in ``signoff/column.toml``, because
 ``signoff/mausel.toml`` is of kind models, whose checks include no DRC.
+
+Model read 9 % fast with SAE to Q on the amplifier alone
+--------------------------------------------------------
+
+*Failed.* SAE to Q measured on the drawn column alone, with SAE from a kit buffer into that
+one amplifier, was 1.22 ns at tt, 0.90 V, where the macro gave 1.48 ns, so the model read
+4.25 ns against 4.67 ns on transistors (9 % fast). CLK to SAE on the control, timing and
+decoder blocks was 3.03 ns against 3.17 ns in the macro.
+
+*Cause.* In the macro SAE drives eight amplifiers and 7.9 fF of drawn wire in each column
+(63.5 fF in all), so its edge is slow, and the amplifier alone saw a fast one.
+
+*Fix.* CLK to SAE and SAE to Q are measured in one deck, with bit 0's extracted column in
+place and the other columns' wire taken from the extracted netlist as loads. The model then
+agreed within 0.83 % at tt and 3.42 % at ss_cold (``signoff sim signoff/mausel.toml model``,
+extracted column).
+
+Write race of the model
+-----------------------
+
+*Failed.* The bitcell's pull-up at mid-rail with its gate at VSS gave 16.6 uA, against 16.3 uA
+from the access device, yet the cell flipped in 0.14 ns (tt, 0.90 V, extracted column), so a
+race of the two static currents would have called every write lost.
+
+*Cause.* As the node falls the other side rises and turns the pull-up off, so its current in
+the race is far below its static value.
+
+*Fix.* The effective pull-up and the node capacitance are solved from the unassisted and
+assisted flip times on the column (bit line held at 0 and at -15 % of VDD). A square-law
+relation between the depth and the write current fitted a threshold of 0.203 V at 0.90 V and
+-0.142 V at 1.20 V, so the relation was made linear in the overdrive, which fits 0.582 and
+0.571 V.
+
+Offset of the model drawn at 1.2 V
+----------------------------------
+
+*Failed.* ``benches/offset.sp`` under mismatch at tt, 0.90 V gave -25.6 and -41.8 mV on seeds
+1 and 2, against +7.2 and -17.6 mV at 1.2 V, and its trials from +10 to -34 mV all read 1.
+
+*Cause.* Not established: either the amplifier's offset depends this much on the supply, or
+a split of a few millivolts does not settle within the deck's 2.8 ns wait at 0.90 V, as at
+ss_cold (``sa-crossings-offset`` in ``signoff/pending``).
+
+*Fix.* None yet. The ``model`` bench draws its offset sigma from 8 samples at 1.2 V at each
+corner, which the sa_offset_sigma row judges at tt. Reads in the macro split by 100 mV or
+more at 0.90 V, so the model's reads are not decided by the offset.
+
+Model bench cost
+----------------
+
+With ``.tran 20p`` and no step cap, the control deck took 55 s at tt. With the access deck's
+options (trap, reltol 2e-3, 1 ns tmax) it took 22 s, with figures within 1 %. The whole
+command then took 180 to 207 CPU-s a corner in ``signoff sim`` (``cpu_s`` in its output).
+
+Control registers unknown after the power-up reset
+--------------------------------------------------
+
+*Failed.* In the first runs of the logic bench, ACT and the registered outputs were still
+unknown 9.8 ns after RST_N rose, and stayed so until the first access: 12 failed checks at
+each supply, all before that access.
+
+*Cause.* The registers' reset waits for BUSY, which follows ACT, and only the reset or DONE
+clears ACT. In silicon a set ACT runs one access and DONE then clears it, but in a
+four-state simulation an unknown ACT holds its own reset off for ever.
+
+*Fix.* The model's core reads an unknown ACT as idle (``BUSY = ACT === 1'b1``), as the macro
+powers up with idle control. Both supplies then give 0 failures. A reset that falls after the
+CLK edge but before BUSY rises clears ACT partway through the start of an access; the
+zero-delay models cannot show that window, and no bench covers it.
+
+Port budgets and the flow's clock tree
+--------------------------------------
+
+*Failed.* With every port counted from the registers' mean clock arrival, the clock gate's
+enable check failed by 0.08 ns at the slow corner.
+
+*Cause.* The flow's clock tree puts the clock gates 0.47 ns ahead of the registers.
+
+*Fix.* The pin inputs count from CLK, where the gate sits in the macro, and DONE, BUSY and
+the registered outputs from the registers. The architecture's 0.3 ns for the registers left
+-0.209 ns of setup slack against the slow Liberty's clock-to-Q alone, so the outputs are
+bounded by the word line's 0.9 ns at 1.08 V instead. The flow then routed with no violation
+(its first routing pass had 6, the second cleared them), with 0.391 ns of setup slack at the
+slow corner and 0.176 ns of hold slack at the fast one.
+
+CI run of commit 9207721
+------------------------
+
+The whole ``.ci/run`` on a clean clone of commit 9207721 (the model, logic and flow benches and
+the planted faults added, the circuits and layout of commit 3aa777e) with an empty HOME ran
+from 02:06 to 03:37 on 2026-12-26, 91 minutes on 8 cores, and ended in SIGNOFF OPEN. Every row
+of the earlier run read the same to the last digit printed. model_agreement read 0.11 to
+3.42 % (worst at ss_cold, where the model gave 6.641 ns against 6.453 ns on transistors),
+logic_bench 0 of 2,298 checks failed, logic_reset 0 unknown bits, and the flow 0 violations,
+0.391 ns of setup slack and 0.176 ns of hold slack. The three faults of
+``signoff/mausel.toml`` were caught in 53 s after the last row, and the layout fault in
+``signoff/column.toml`` in 7 s.
+
+Run time, from the start and end times of each run folder, summed by bench: ``pattern`` 459
+minutes over 70 quarters, ``wlcrit`` 134 minutes over 150 samples (54 s a sample),
+``halfsel`` 29, ``model`` 17 (five corners of 200 to 210 CPU-s, all five from 03:19 to
+03:23), ``access`` 17, ``nbl`` 15, ``unaccessed`` 14, ``function`` 9, ``offset`` 6,
+``energy``, ``leakage`` and ``flow`` under a minute each: 701 minutes, 88 on eight workers.
+The last two writing quarters under mismatch started at 03:27 and 03:28 and ran alone until
+03:35. The item stays in ``signoff/pending`` as ``simulation-cost``.

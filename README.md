@@ -14,7 +14,10 @@ one column (16 bitcells, precharge, mux leg, write driver and sense amplifier) i
 passes DRC and LVS. Every bench of the macro runs that column as its extracted netlist, and
 the rest as schematic. So built, the macro writes and reads the checkerboard and its inverse
 at every corner at 0.85, 0.90 and 1.08 V, and writes both over the whole array under
-mismatch at sf_cold, 0.90 and 1.32 V.
+mismatch at sf_cold, 0.90 and 1.32 V. A real-number SystemVerilog model of the macro, whose
+parameters come from block simulations at each corner, reads within 3.42 % of the transistors
+at 0.90 V, and the control logic passes its self-checking bench around that model, a reset
+test in Icarus and the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -59,15 +62,17 @@ and 1.08 V and a 6 ns cycle at 1.2 V; a shorter cycle has not been simulated.
 ## Results
 
 The figures below are from the CI run (`.ci/run`, which calls `make test`) on a clean
-clone of commit 3aa777e with an empty HOME, on 2026-12-25 from 22:12 to 23:40 UTC, with
-signoff's fixed mismatch seeds. In every bench the column (16 bitcells, precharge and
+clone of commit 9207721 with an empty HOME, on 2026-12-26 from 02:06 to 03:37 UTC, with
+signoff's fixed mismatch seeds. The circuits and layout are those of commit 3aa777e, whose CI
+run gave the same figures to the last digit printed. In every bench the column (16 bitcells, precharge and
 keeper, mux leg, write driver and sense amplifier) runs as the netlist that Magic extracts
 from the drawn layout (see Layout); the second pair of each bit slice, the decoder, the
 timing block and the control logic are schematic, with estimated wire loads. signoff labels
 every row "on the schematic" because those cells have no layout yet, so the table says
 "extracted column". The run's verdict was SIGNOFF OPEN: every row not met (the energy, the
-goal wl_crit_ratio, the leakage stretch row and the rows of parts not built yet) stands in
-`signoff/pending`. The worst point is the corner and supply where the figure sits.
+goal wl_crit_ratio and the leakage stretch row) stands in `signoff/pending`, and each of the
+four planted faults was caught. The model, logic and flow rows come from the model in Icarus,
+the RTL and the routed control logic, as the table says. The worst point is the corner and supply where the figure sits.
 
 | Row | Limit | Figure (extracted column) | Worst point | State |
 |---|---|---|---|---|
@@ -91,7 +96,12 @@ goal wl_crit_ratio, the leakage stretch row and the rows of parts not built yet)
 | sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 9.738 mV | tt | met |
 | energy: mean of a write and a read, 1.2 V | at most 2 pJ | 3.050 pJ | tt | open |
 | leakage: standby current (stretch) | at most 400 nA | 3,993 nA | ff_hot, 1.32 V | open |
-| model_agreement, logic and flow rows | | not built | | open |
+| model_agreement: model read access against the transistor macro, 0.90 V | at most 15 % | 3.42 % (model against the macro with the extracted column) | ss_cold | met |
+| logic_bench: self-checking bench of the control logic around the model | 0 checks | 0 of 2,298 checks failed (RTL and model) | | met |
+| logic_reset: outputs unknown after reset, Icarus | 0 bits | 0 bits (RTL) | | met |
+| flow_violations: routing DRC of the control logic | 0 | 0 (routed block) | | met |
+| flow_setup_slack: 5 % derate | at least 0 ns | 0.391 ns (routed block) | slow | met |
+| flow_hold_slack: 5 % derate | at least 0 ns | 0.176 ns (routed block) | fast | met |
 
 Each pattern point runs as four quarters of 32 accesses: the checkerboard written over its
 inverse, read back, then the same for the inverse. A reading quarter counts every wrong Q
@@ -159,9 +169,79 @@ rules on the column in `make test`.
 
 ![Column layout](doc/column.png)
 
+## Model
+
+`model/mausel.sv` is a real-number model of the macro for long address sequences in Icarus.
+It runs `rtl/mausel_ctrl.sv` unchanged, on the kit's Verilog cells, around a core that stands
+for the timing chain, decoder, array and sense amplifiers. At time zero the core reads the
+file given by `+params=PATH` (`name = value`, the unit in the name, `#` comments), powers the
+array and Q up at random and draws one offset for each sense amplifier, all from `+seed=N`
+(default 1). A missing file, a missing or unknown parameter or an unparsed line stops it with
+`$fatal`. An unknown ACT after power-up reads as idle, since the macro powers up with idle
+control.
+
+| Quantity | Model |
+|---|---|
+| Split at SAE | I_read (t_SAE - t_WL) / C_BL, at most VDD |
+| Read access from CLK | max(t_SAE, t_WL + C_BL v_sense / I_read) + t_SAQ, with v_sense the 100 mV sense margin |
+| Q | 1 when RBL - RBLB (+split for a stored 1, -split for a 0) exceeds the amplifier's offset |
+| Assisted write current | I_write ((1 + d) VDD - V_t) / (VDD - V_t), with d the NBL depth of the LOWV range |
+| Write | the cell flips after C_node (VDD / 2) / (I_write,NBL - I_pullup) if that ends within the write word-line pulse, and keeps its value otherwise |
+
+The `model` bench (`model/bench.py`) measures the parameters at each corner on the blocks:
+the cell currents, C_BL and both kick depths on the extracted column; the node capacitance and
+the effective pull-up from the unassisted and assisted flip times on the same column; CLK to
+WL, CLK to SAE, SAE to Q, the write word line and DONE on the control netlist, timing block
+and decoder, with bit 0's extracted column in place and the other columns' drawn wire as
+loads; the offset sigma from 8 mismatch samples of `benches/offset.sp` at 1.2 V. It then runs
+the model in Icarus on a read of each polarity at 0.90 V, runs the same reads on the
+transistor macro, and prints t_access_err_pct, the worse of the two. `model/params_tt_0v90.txt`
+and `model/params_tt_1v20.txt` are copied from its typical runs at 0.90 V (LOWV = 1) and
+1.20 V (LOWV = 0). `make model-long` runs a March C- over all 32 words and 10,000 seeded random
+accesses through the model in each range and writes `doc/model_runs.rst`, failures too.
+
+## Control logic
+
+`benches/logic/run.py` (the `logic` bench) compiles `rtl/mausel_ctrl.sv` with the kit's cell
+models in Icarus and runs two testbenches. `macro_tb.sv` drives the model's pins against a
+reference memory: every word in both polarities, CE = 0 cycles after reads and writes, LOWV
+changed between accesses, and a reset during a write, during a read and while idle, all with
+the 1.0 ns CLK high time, at a 10 ns cycle with the 0.90 V parameters and at a 6 ns cycle with
+the 1.20 V ones. It prints `failures`. `reset_tb.sv` holds every input of `mausel_ctrl` unknown
+until RST_N falls and prints `unknown_outputs`, the output bits still unknown after release.
+
+`flow/run.py` (the `flow` bench) takes the same RTL through the kit's stock OpenROAD flow
+(ORFS, `FLOW_HOME`) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with
+a 5 % derate, then times the routed block with OpenSTA, one corner at a time, and prints the
+routing DRC violations and the worst setup slack (slow) and hold slack (fast). It takes under
+a minute on two cores. The IHP traps of the stock flow are met by a clock-tree cluster size of
+8, the cells' track grid and fill cells without decaps, placed before detailed routing.
+
+| Constraint (`flow/constraint.sdc`) | Value |
+|---|---|
+| CLK period | 6 ns, the bench cycle at 1.2 V |
+| Pin inputs, from CLK | settled 1.0 ns before the edge, held 1.0 ns after it |
+| DONE and BUSY, from the registers' clock | released by 4.0 ns |
+| Registered outputs, from the registers' clock | within 0.9 ns, the word line's 50 % rise at 1.08 V |
+| Derate | 0.95 early, 1.05 late |
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
+each must fail the check named beside it. The layout fault stands in `signoff/column.toml`,
+because `signoff/mausel.toml` is of kind models, which has no DRC check.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `kick_ends_with_window` | The kick ends with the write window (t6), not after the word line has fallen | nbl_depth_low: the line is back above VSS when the word line falls |
+| `small_kick_capacitor` | C1 drawn at C2's size, 18.6 instead of 37.6 fF, which moves the model's NBL depth | nbl_depth_std: the depth falls under its 8 % floor |
+| `wide_word_line` | The bitcell's Metal2 word line widened to 0.905 um, 0.2 um from the bit-line contact pads | DRC of the column (M2.b) |
+| `reset_during_access` | The control registers take RST_N at once, also while BUSY is high | logic_bench |
+
 ## Use
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Yosys, Python 3 with pytest, and
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog, OpenROAD with
+its flow scripts (ORFS) under `FLOW_HOME`, Python 3 with pytest and matplotlib, and
 `signoff`, the sign-off command installed on the design machines. `signoff` runs the benches
 over corners and mismatch and judges every row of the specification. Only a run whose last
 line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
@@ -171,6 +251,8 @@ make          # build the control netlist and the decks, then run the typical fu
 make test     # build, draw the column, unit tests, the layout rule script, signoff run on each
               # configuration in signoff/, then the open items
 make crossings  # each block's shortest bench at the crossing corners, writes doc/crossings.rst
+make model-long # March C- and 10,000 random accesses through the model, writes doc/model_runs.rst
+make plots RUN="CI run of commit 1234567"  # the datasheet's plots from build/signoff/mausel
 ```
 
 The committed `doc/crossings.rst` is the `make crossings` run made with the extracted
@@ -183,17 +265,17 @@ You also need KLayout with its Python module (for the kit's PCells and DRC deck)
 Netgen, and gdstk, which `.ci/run` installs from PyPI.
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores the run
-above took 88 minutes (22:12 to 23:40), within the 100 minutes that the project bounds it by
-but far over the 30 minutes that the specification aims at; the runs of commits eb2de09 and
-de189eb took 111 and 88 minutes. The 70 pattern quarters take most of the time: each is a
-transistor run of the whole macro, about 3,000 PSP devices with the extracted column's wire
-capacitors in each of the eight bit slices, for 33 cycles, and took 5.5 to 8.0 minutes, 451
-minutes together. `wlcrit`, with 150 mismatch samples of a bisection, took 133 minutes
-together (53 s a sample, against 82 and 59 s in the runs of commits eb2de09 and de189eb;
-each of its operating points now goes straight to gmin stepping, which saved 15 % of a sample
-in a run by hand), and all other benches 91. The ten writing quarters under
-mismatch started last, from 23:25, and the last two only at 23:32, so they ran on their own
-until 23:40. The design notes record the cost of each bench ("CI run of commit 3aa777e").
+above took 91 minutes (02:06 to 03:37), within the 100 minutes that the project bounds it by
+but far over the 30 minutes that the specification aims at; the runs of commits 3aa777e,
+eb2de09 and de189eb took 88, 111 and 88 minutes. The 70 pattern quarters take most of the
+time: each is a transistor run of the whole macro, about 3,000 PSP devices with the extracted
+column's wire capacitors in each of the eight bit slices, for 33 cycles, and together they
+took 459 minutes. `wlcrit`, with 150 mismatch samples of a bisection, took 134 minutes
+together (54 s a sample), the `model` bench 17 minutes over its five corners (200 to 210 CPU-s
+each), `flow` under a minute, and all other benches 90. The planted faults took 53 s after the
+last row. The ten writing quarters under mismatch start after every locked row, and the last two
+started at 03:27 and 03:28, so they ran on their own for the last 4 minutes before the faults. The design notes record the cost of each bench
+("CI run of commit 9207721").
 
 ## Layout of the repository
 
@@ -202,7 +284,10 @@ until 23:40. The design notes record the cost of each bench ("CI run of commit 3
 | `spice/` | One subcircuit a file. `colpair.sp`, `row_decoder.sp` and `mausel.sp` are typed out by the script beside each |
 | `rtl/` | `mausel_ctrl.sv`, its Yosys script and the converter to a SPICE netlist of kit cells |
 | `sizing/` | gm/ID, delay and bitcell sizing scripts |
-| `benches/` | ngspice testbenches; the macro decks are typed out by `macro_decks.py`, the cell presets by `states.py` |
+| `benches/` | ngspice testbenches; the macro decks are typed out by `macro_decks.py`, the cell presets by `states.py`; `benches/logic/` holds the Icarus testbenches of the control logic |
+| `model/` | The real-number model, its testbenches, the `model` bench and the typical parameter files that it wrote |
+| `flow/` | ORFS configuration, constraints and script for the control logic |
 | `layout/` | gdstk scripts that draw the column, and the LU.b and wide-metal rule script |
 | `signoff/` | The configurations, the locked limits and the pending list; `signoff/crossings/` holds the crossing corners for `make crossings` |
-| `doc/` | Design review table, design notes, crossing runs and the layout picture |
+| `doc/` | The datasheet and its plots (drawn by `doc/plots.py`), design review table, design notes, crossing runs, the model's long runs and the layout picture |
+| `tests/` | Unit tests; `tests/cases/` holds their inputs and `tests/faults/` the planted faults |

@@ -85,8 +85,9 @@ simulated.
 
 ## Results
 
-Every figure below is from the CI run of commit 3aa777e (`signoff run signoff/mausel.toml`,
-with signoff's fixed mismatch seeds). In every bench the drawn column (16 bitcells,
+Every figure below is from the CI run of commit 9207721 (`signoff run signoff/mausel.toml`,
+with signoff's fixed mismatch seeds). The circuits and layout are those of commit 3aa777e,
+whose own CI run gave the same figures. In every bench the drawn column (16 bitcells,
 precharge and keeper, mux leg, write driver and sense amplifier) runs as the netlist that
 Magic extracts from its layout. The second pair of each bit slice, the decoder, the timing
 block and the control logic run from their schematics with estimated wire loads. signoff
@@ -120,12 +121,12 @@ Each row sets its own supply, and the access rows run every corner at 0 and 85 C
 | sa_offset_sigma | Sense-amplifier offset sigma, untrimmed, 30 samples | at most 12 mV | 9.738 mV | tt, 1.2 V, standard | column alone | met |
 | energy | Mean of one read and one write | at most 2 pJ | 3.050 pJ | tt, 1.2 V, 27 C, standard | macro | unmet |
 | leakage (stretch) | Standby current, clock stopped | at most 400 nA | 3,993 nA | ff_hot, 1.32 V, 85 C, standard | macro | unmet |
-| model_agreement | Model against transistor access time | at most 15 % | not yet measured | | model | not built |
-| logic_bench | Self-checking bench of the control logic | 0 checks | not yet measured | | | not built |
-| logic_reset | Outputs unknown after reset in Icarus | 0 bits | not yet measured | | | not built |
-| flow_violations | Routing DRC violations of the control logic | 0 | not yet measured | | | not built |
-| flow_setup_slack | Worst setup slack, slow corner, 5 % derate | at least 0 ns | not yet measured | | | not built |
-| flow_hold_slack | Worst hold slack, fast corner, 5 % derate | at least 0 ns | not yet measured | | | not built |
+| model_agreement | Model against transistor read access time | at most 15 % | 3.42 % | ss_cold, 0.90 V, low | model against the macro | met |
+| logic_bench | Self-checking bench of the control logic around the model | 0 checks | 0 of 2,298 checks | 0.90 V and 1.20 V parameters | RTL and model | met |
+| logic_reset | Outputs unknown after reset in Icarus | 0 bits | 0 of 16 bits | | RTL | met |
+| flow_violations | Routing DRC violations of the control logic | 0 | 0 | | routed control logic | met |
+| flow_setup_slack | Worst setup slack, 5 % derate | at least 0 ns | 0.391 ns | slow Liberty corner | routed control logic | met |
+| flow_hold_slack | Worst hold slack, 5 % derate | at least 0 ns | 0.176 ns | fast Liberty corner | routed control logic | met |
 | pattern_write_low_mismatch (project row) | Both patterns written over the other, every cell checked, 3 samples | 0 cells | 0 cells in 6 runs | sf_cold, 0.90 V, low | macro | met |
 | pattern_write_std_mismatch (project row) | The same, 2 samples | 0 cells | 0 cells in 4 runs | sf_cold, 1.32 V, standard | macro | met |
 | nbl_written_std (project row) | The cell is written with the standard kick, 30 samples | at least 1 | 1 in all 60 runs | ff_hot and sf_cold, 1.32 V, standard | bit slice | met |
@@ -155,8 +156,9 @@ Three rows are measured and not met:
   sg13_lv device and the macro has no source biasing or power gating. A stretch row gates
   nothing.
 
-The real-number model, the logic bench and reset test, and the control logic's OpenROAD flow
-are not built yet, so their six rows are not yet measured. The offset bench at the crossing
+The model row compares the behavioural model (see below) with the transistor macro on the
+same reads. The logic rows come from the control logic's RTL in Icarus, and the flow rows from
+the control logic routed by the kit's OpenROAD flow at a 6 ns clock period. The offset bench at the crossing
 corner ss_cold, 0.90 V gives no settled figure, because the drawn amplifier resolves a split
 of a few millivolts more slowly than the bench waits there. Reads in the macro split by 100 mV
 or more, and the pattern rows judge them.
@@ -166,7 +168,7 @@ or more, and the pattern rows judge them.
 The plots below come from the same run. Make them again after a sign-off run with
 
 ```
-python3 doc/plots.py build/signoff/mausel/spec/values.csv --run "CI run of commit 3aa777e"
+make plots RUN="CI run of commit 9207721"
 ```
 
 which reads the run's `values.csv` and the `halfsel` run folders beside it.
@@ -193,6 +195,47 @@ mean - 3 sigma of the corner's 30 samples.
 
 ![Half-selected butterfly](butterfly.png)
 
+## Behavioural model
+
+`model/mausel.sv` is a real-number SystemVerilog model of the macro with the same pins, for
+your system simulations and long address sequences. It runs the control logic's RTL
+(`rtl/mausel_ctrl.sv`) on the kit's standard-cell Verilog models and times every access from
+parameters that block simulations measured at one corner and supply. Compile it in Icarus with
+
+```
+iverilog -g2012 -o mausel.vvp model/mausel.sv rtl/mausel_ctrl.sv YOUR_BENCH.sv \
+    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+    $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+vvp mausel.vvp +params=model/params_tt_0v90.txt +seed=1
+```
+
+`model/params_tt_0v90.txt` holds the typical corner at 0.90 V with LOWV = 1, and
+`model/params_tt_1v20.txt` the typical corner at 1.20 V with LOWV = 0. The model stops with an
+error if the file or any parameter is missing. It powers the cells and Q up at random from
+the seed, and draws one offset for each sense amplifier from the measured sigma. A read
+returns the stored word after max(t_SAE, t_WL + C_BL · 100 mV / I_read) + t_SAQ from the CLK
+edge, and returns wrong bits if the bit-line split at SAE is under a sense amplifier's offset.
+A write lands if the cell's node falls to VDD/2 within the word-line pulse, with the write
+current raised by the negative bit-line depth of the range that LOWV selects.
+
+The model bench measured these parameters and access times at 0.90 V with LOWV = 1, in the
+CI run of commit 9207721 (blocks and macro with the extracted column; the offset sigma from 8
+mismatch samples at 1.2 V). The transistor and model times are the slower of a read of each
+polarity.
+
+| Corner | I_read (uA) | C_BL (fF) | Offset sigma (mV) | CLK to WL (ns) | CLK to SAE (ns) | SAE to Q (ns) | Transistors (ns) | Model (ns) | Error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.71 | 32.2 | 11.6 | 2.100 | 3.214 | 1.473 | 4.668 | 4.688 | 0.83 % |
+| ss_cold | 7.96 | 31.8 | 11.2 | 3.023 | 4.396 | 2.245 | 6.453 | 6.641 | 3.42 % |
+| ff_hot | 12.40 | 32.3 | 12.7 | 1.554 | 2.541 | 0.972 | 3.516 | 3.512 | 0.11 % |
+| sf_cold | 9.52 | 32.1 | 10.7 | 2.137 | 3.129 | 1.553 | 4.666 | 4.683 | 0.66 % |
+| fs_hot | 10.93 | 32.3 | 15.1 | 2.077 | 3.380 | 1.399 | 4.727 | 4.778 | 1.88 % |
+
+`make model-long` runs a March C- over all 32 words and 10,000 seeded random accesses through
+the model in each range and writes `doc/model_runs.rst`. With the two typical parameter files
+and seed 1 it found no failure and no lost write in either range (model figures, not
+transistors).
+
 ## Layout
 
 One column is drawn with gdstk and passes DRC (the kit's KLayout deck) and LVS. The sense
@@ -201,7 +244,7 @@ pair of 16 bitcells on top. The decoder, the timing block, the control logic and
 pair of each bit slice have no layout yet, so the macro's area is not known. The areas below
 come from `signoff run signoff/column.toml` and the wiring (the sum of the extracted wire
 capacitors, each net's coupling counted once) from `signoff extract`, both on the layout of
-commit 3aa777e.
+commit 3aa777e, which commit 9207721 leaves unchanged.
 
 | Cell | Size | Area | Extracted wire |
 |---|---|---|---|
@@ -213,7 +256,7 @@ commit 3aa777e.
 
 The bitcell's devices are 0.15/0.13 um (pull-up), 0.15/0.3 um (pull-down) and 0.15/0.6 um
 (access). Each bit line carries 11.5 fF (BL) and 11.2 fF (BLB) of extracted wire. In the CI run
-of commit 3aa777e, `signoff run signoff/column.toml` also judged the extracted column alone on
+of commit 9207721, `signoff run signoff/column.toml` also judged the extracted column alone on
 three rows of its own.
 
 | Row | Checks | Limit | Figure | Worst point | State |
