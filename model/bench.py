@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_decks  # noqa: E402
 import states  # noqa: E402
+from icarus import IcarusError, compile_bench, kit_sources  # noqa: E402
 
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PROCESS",
                "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_LOWV"]
@@ -449,19 +450,11 @@ def write_parameters(corner, parameters, path):
 
 def run_model(corner, parameters_path):
     """The model's reads in Icarus: CLK to Q of the falling and the rising read."""
-    kit_verilog = corner.kit / VERILOG_KIT
     sources = [ROOT / "model/mausel.sv", ROOT / "model/access_tb.sv", ROOT / "rtl/mausel_ctrl.sv",
-               kit_verilog / "sg13g2_stdcell.v", kit_verilog / "sg13g2_udp.v"]
-    for path in sources:
-        if not path.is_file():
-            raise BenchError(f"{path} not found")
+               *kit_sources(corner.kit / VERILOG_KIT)]
     image = corner.folder / "access_tb.vvp"
     print("running the model in Icarus", flush=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
-                              capture_output=True, text=True)
-    (corner.folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed, see {corner.folder / 'iverilog.log'}")
+    compile_bench("access_tb", sources, image, corner.folder / "iverilog.log")
     run = subprocess.run(["vvp", "-n", str(image), f"+params={parameters_path}", f"+seed={corner.seed}",
                           f"+lowv={corner.lowv}"], capture_output=True, text=True)
     (corner.folder / "model.log").write_text(run.stdout + run.stderr)
@@ -535,6 +528,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, IcarusError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+from icarus import IcarusError, compile_bench, kit_sources
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc/model_runs.rst"
 SEED = 1
@@ -27,20 +29,16 @@ def kit_verilog():
     root = os.environ.get("PDK_ROOT")
     if not root:
         sys.exit("PDK_ROOT is not set")
-    folder = pathlib.Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-    sources = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
-    for path in sources:
-        if not path.is_file():
-            sys.exit(f"{path} not found")
-    return sources
+    return kit_sources(pathlib.Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
 
 
-def compile_bench(folder):
+def compile_long(folder):
     image = folder / "long_tb.vvp"
     sources = [ROOT / "model/mausel.sv", ROOT / "model/long_tb.sv", ROOT / "rtl/mausel_ctrl.sv", *kit_verilog()]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
-    if result.returncode != 0:
-        sys.exit(f"iverilog failed:\n{result.stderr}")
+    try:
+        compile_bench("long_tb", sources, image, folder / "long_tb_iverilog.log")
+    except IcarusError as error:
+        sys.exit(str(error))
     return image
 
 
@@ -117,7 +115,7 @@ def main():
     args = parser.parse_args()
     args.folder.mkdir(parents=True, exist_ok=True)
 
-    image = compile_bench(args.folder)
+    image = compile_long(args.folder)
     results = []
     for settings in RUNS:
         try:

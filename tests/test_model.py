@@ -14,6 +14,7 @@ CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
+import icarus  # noqa: E402
 import long  # noqa: E402
 
 
@@ -32,12 +33,12 @@ def parameters(name):
 def access_image(tmp_path_factory):
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
     assert (kit / "sg13g2_stdcell.v").is_file(), "kit Verilog models not found under PDK_ROOT"
-    image = tmp_path_factory.mktemp("model") / "access_tb.vvp"
+    folder = tmp_path_factory.mktemp("model")
+    image = folder / "access_tb.vvp"
     sources = [ROOT / "model/mausel.sv", ROOT / "model/access_tb.sv", ROOT / "rtl/mausel_ctrl.sv",
-               kit / "sg13g2_stdcell.v", kit / "sg13g2_udp.v"]
+               *icarus.kit_sources(kit)]
     print("compiling the model")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+    icarus.compile_bench("access_tb", sources, image, folder / "iverilog.log")
     return image
 
 

@@ -9,9 +9,13 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from icarus import IcarusError as BenchError, compile_bench, kit_sources  # noqa: E402
+
 BENCHES = ROOT / "benches" / "logic"
 KIT_VERILOG = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-KIT_SOURCES = [KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
+KIT_SOURCES = kit_sources(KIT_VERILOG)
 SEED = 1
 
 # Supply points: parameter file, cycle, CLK high time and the range's LOWV
@@ -19,10 +23,6 @@ POINTS = [
     ("0v90", "params_tt_0v90.txt", 10.0, 1.0, 1),
     ("1v20", "params_tt_1v20.txt", 6.0, 1.0, 0),
 ]
-
-
-class BenchError(Exception):
-    pass
 
 
 def parse_count(text, name):
@@ -42,17 +42,6 @@ def check_log(text):
         raise BenchError("the simulation reported an error")
     if "$finish called" not in text:
         raise BenchError("the simulation did not reach $finish")
-
-
-def compile_bench(top, sources, image, log):
-    for path in sources:
-        if not path.is_file():
-            raise BenchError(f"{path} not found")
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", top, *map(str, sources)],
-                            capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not image.is_file():
-        raise BenchError(f"iverilog failed for {top}, see {log}")
 
 
 def simulate(image, arguments, log):
