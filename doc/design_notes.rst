@@ -1069,21 +1069,23 @@ Planted faults that no short bench caught
 *Failed.* The first choice of circuit fault for the model was the sense amplifier's input
 pair drawn at half its width (four fingers of 1.5/0.17 um instead of 3/0.17 um, schematic and
 layout together, since ``layout/periphery.py`` takes its sizes from ``spice/sense_amp.sp``).
-The column still passed DRC and LVS, and no short bench failed on it: ``signoff sim
-signoff/mausel.toml offset --samples 30`` gave sa_offset_sigma 11.996 mV against the 12 mV
+The column still passed DRC and LVS, and no short bench failed on it (runs on a patched copy,
+extracted column): ``signoff sim signoff/mausel.toml offset --samples 30`` gave sa_offset_sigma 11.996 mV against the 12 mV
 limit (9.738 mV without the fault), and ``access`` at ss_cold gave t_access_std 3.934 ns
-(3.959 ns without it). A tail split into two 0.5 um halves did fail t_access_std, at 4.059 ns
+(3.959 ns without it). With ``--seed 2`` the same patched copy read 15.71 mV (11.58 mV without
+the fault), so whether the offset row catches this slip rests on the draw. A tail split into two 0.5 um halves did fail t_access_std, at 4.059 ns
 (ss_cold, 1.08 V, 85 C), but only by 59 ps, and the row runs ten macro reads, which the
 faults check would add to the end of every CI run. Latch nMOS of 2/0.2 um were drawn with a
 device that reaches its net only through the well, so LVS failed before any bench ran.
 
 *Cause.* At the typical corner the latch nMOS, not the input pair, set most of the offset
 (entry "Latch nMOS share of the offset, and the mirrored amplifier"), so halving the pair's
-area raises the spread by less than the margin to the limit. A weaker pair also discharges
+area raised the spread on signoff's draw by less than the margin to the limit, though not on
+the draw of ``--seed 2``. A weaker pair also discharges
 DN and DP a little later but the split at SAE is large, so the read does not slow.
 
-*Fix.* The circuit fault that moves a figure of the model is now the standard-range coupling
-capacitor C1 drawn at C2's size (``tests/faults/small_kick_capacitor.patch``): the model
+*Fix.* The circuit fault that moves a figure of the model is now one that no mismatch draw
+decides, the standard-range coupling capacitor C1 drawn at C2's size (``tests/faults/small_kick_capacitor.patch``): the model
 takes the negative bit-line depth from the column, and ``nbl`` at tt gives 5.1 to 7.1 % of
 VDD in the standard range and 10.4 to 13.3 % in the low range, both outside their windows
 (``signoff sim signoff/mausel.toml nbl --corner tt`` on the patched copy). The other
@@ -1115,7 +1117,8 @@ Write race of the model
 -----------------------
 
 *Failed.* The bitcell's pull-up at mid-rail with its gate at VSS gave 16.6 uA, against 16.3 uA
-from the access device, yet the cell flipped in 0.14 ns (tt, 0.90 V, extracted column), so a
+from the access device, yet the cell flipped in 0.14 ns (the first cut's write decks run by
+``signoff sim signoff/mausel.toml model`` at tt, 0.90 V, extracted column), so a
 race of the two static currents would have called every write lost.
 
 *Cause.* As the node falls the other side rises and turns the pull-up off, so its current in
@@ -1131,7 +1134,8 @@ Offset of the model drawn at 1.2 V
 ----------------------------------
 
 *Failed.* ``benches/offset.sp`` under mismatch at tt, 0.90 V gave -25.6 and -41.8 mV on seeds
-1 and 2, against +7.2 and -17.6 mV at 1.2 V, and its trials from +10 to -34 mV all read 1.
+1 and 2, against +7.2 and -17.6 mV at 1.2 V, and its trials from +10 to -34 mV all read 1
+(the ``model`` bench's offset decks, the kit's mismatch sections, extracted column).
 
 *Cause.* Not established: either the amplifier's offset depends this much on the supply, or
 a split of a few millivolts does not settle within the deck's 2.8 ns wait at 0.90 V, as at
@@ -1151,7 +1155,8 @@ command then took 180 to 207 CPU-s a corner in ``signoff sim`` (``cpu_s`` in its
 Control registers unknown after the power-up reset
 --------------------------------------------------
 
-*Failed.* In the first runs of the logic bench, ACT and the registered outputs were still
+*Failed.* In the first runs of the logic bench (``signoff sim signoff/mausel.toml logic``, RTL
+and model), ACT and the registered outputs were still
 unknown 9.8 ns after RST_N rose, and stayed so until the first access: 12 failed checks at
 each supply, all before that access.
 
@@ -1168,7 +1173,7 @@ Port budgets and the flow's clock tree
 --------------------------------------
 
 *Failed.* With every port counted from the registers' mean clock arrival, the clock gate's
-enable check failed by 0.08 ns at the slow corner.
+enable check failed by 0.08 ns at the slow corner (``flow/run.py`` on the routed control logic).
 
 *Cause.* The flow's clock tree puts the clock gates 0.47 ns ahead of the registers.
 
