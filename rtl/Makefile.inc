@@ -13,5 +13,5 @@ build/rtl/mausel_ctrl.json: rtl/mausel_ctrl.sv rtl/synth.tcl \
 	$(YOSYS) -q -l build/rtl/yosys.log -c rtl/synth.tcl
 
 build/rtl/mausel_ctrl.sp: build/rtl/mausel_ctrl.json rtl/spice_netlist.py \
-		$(RTL_STDCELL)/spice/sg13g2_stdcell.spice
+		$(RTL_STDCELL)/spice/sg13g2_stdcell.spice | venv
 	$(PYTHON) rtl/spice_netlist.py $< -o $@ --kit $(RTL_STDCELL)/spice/sg13g2_stdcell.spice
