@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each
 finding below came with a failing case worked by hand, and the plan was changed to fix it.
 The second table holds the cases that a later reading of the plan raised, the third the
-findings on the first cut, and the fourth the findings on the drawn column. The last column names the run or test that covers each case today;
-"open" means no run covers it yet.
+findings on the first cut, the fourth the findings on the drawn column, the fifth the
+findings on the whole macro with its model, logic and flow, and the sixth the findings on
+the plan as revised after them. The last column names the run or test that covers each case
+today. "Open" means that no run covers it yet, and in the last two tables the step of the
+plan's build order that will take it is named.
 
 Findings on the plan
 --------------------
@@ -390,3 +393,274 @@ The column drawn and extracted was read against the specification and the revise
      - A cross-coupled pMOS keeper in the precharge holds the higher line at VDD: 99.3 to 99.5
        % of VDD at word-line fall.
      - ``nbl`` prints high_at_wl_fall_pct; the writing quarters under mismatch
+
+Findings on the whole macro
+---------------------------
+
+The landed tree, with the model, the control logic and its flow, the planted faults and the
+datasheet, was read against the specification. Five short single-thread runs of the extracted
+column were made, the logic bench was run on thirteen mutations of the RTL, and the model was run
+on changed parameter files. Findings 48 and 49 come from the design notes' own figures and the
+datasheet's plots. The Fix column gives the fix in the plan, which is not built yet where the
+last column says "open".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The model's agreement rests on no equation. Its access is max(t_SAE, t_WL +
+       C_BL·100 mV/I_read) + t_SAQ, and the second term is 0.65 to 1.0 ns short of t_SAE at
+       every corner, so the model returns t_SAE + t_SAQ, both measured on a deck that holds the
+       macro's own read path. Halving I_read or doubling C_BL leaves the access at 4.688 ns. A
+       fixed chain fires SAE on time whatever the cell gives, and t_SAQ stays constant as the
+       split shrinks (finding 45).
+     - serious
+     - t_SAE from the replica's equation (t_WL + C_RBL·V_trip/(k·I_cell) and its buffer), the
+       split at SAE from I_read·(t_SAE − t_WL)/C_BL, and t_SAQ as a table over the split from
+       the sense amplifier alone, each parameter from a block run at the corner.
+     - Row model_agreement judges today's max() form, and the unit tests
+       ``test_access_time_from_known_parameters`` and ``test_split_under_offset_reads_wrong``
+       check only the model's arithmetic. Open: the model's access from the replica (build
+       order 8); no run covers it yet.
+   * - 39
+     - The circuit fault meant to move a model figure does not. ``small_kick_capacitor``
+       changes nbl_depth_std_pct, which the model never reads at the agreement point (0.90 V,
+       LOWV = 1), and the model cannot lose a write: its unassisted flip takes 0.136 ns in a
+       1.272 ns pulse, where the transistors' unassisted WL_crit is 0.46 ns at tt.
+     - serious
+     - The model's flip time is fitted to the transistors' unassisted and assisted WL_crit at
+       the corner and printed beside them, and one circuit fault moves a figure that the model
+       outputs and a row judges.
+     - The fault fails nbl_depth_std, a transistor row. The unit test
+       ``test_write_race_needs_the_deeper_kick`` loses a write only on a parameter file made
+       for it. Open: the write fitted to WL_crit and its row (build order 8); no run covers it
+       yet.
+   * - 40
+     - The reset test passes only because it drives BUSY and DONE low with RST_N. The
+       registers' reset is ``~RST_N & ~BUSY``, and in the macro BUSY follows ACT, so with BUSY
+       unknown through the reset all 16 outputs would stay unknown.
+     - serious
+     - BUSY and DONE follow ACT in the reset test through a delay that stands for the chain,
+       starting unknown, and the RTL resolves from that start.
+     - Row logic_reset, with BUSY and DONE still driven low. The logic bench gets a known BUSY
+       only because the model reads an unknown ACT as idle (design notes, "Control registers
+       unknown after the power-up reset"). Open: BUSY following ACT in the reset test (build
+       order 8); no run covers it yet.
+   * - 41
+     - BUSY is PREB, two gates after ACT, so a reset between the CLK edge and BUSY's rise
+       clears ACT and the registers at once and a runt ACT enters the chain. The datasheet
+       says without condition that a reset waits for the access.
+     - serious
+     - The reset is held off on ACT or BUSY. A transistor run drops RST_N 0 to 0.3 ns after
+       the edge at ss_cold and ff_hot.
+     - ``function`` resets 1.5 ns into a write (row function_tt) and the logic bench 0.5 ns
+       into a write and a read (row logic_bench), both after BUSY has risen. Open: the
+       hold-off on ACT and the early resets (build order 8); no run covers the window yet.
+   * - 42
+     - A CLK edge during an access reloads A, WE, LOWV and D, because the clock gate's enable
+       is CE and RST_N alone, so the open word line moves to another row. An edge while DONE
+       is high loads its inputs and starts nothing. The datasheet gives only the 1.0 ns high
+       and low times, so a 2 ns period looks legal against a 6.45 ns read.
+     - serious
+     - BUSY gates the clock, so an edge during an access starts and loads nothing. The
+       datasheet gives a minimum cycle for each range from DONE and the precharge's recovery
+       at the worst corner, and a write is followed at that cycle by reads of the same word
+       and of its column mate.
+     - ``function`` runs a 6 ns cycle with a 1.0 ns CLK high time and CE = 0 cycles, and the
+       logic bench checks that ACT has fallen before every edge and that the registers hold
+       through every access. No edge of either bench falls inside an access, and no read
+       follows a write in the next cycle. Open: BUSY in the clock gate, the cycle table and
+       the bench (build order 8).
+   * - 43
+     - Row read_wrong of the column sign-off cannot catch a read that never turns Q over. Its
+       deck does not preset the output latch and expects 0, and Q already reads 0 V at
+       0.5 ns, before SAE.
+     - serious
+     - The latch is preset to the complement, both polarities are read, and Q's edge is
+       timed against SAE.
+     - Row read_wrong of ``signoff/column.toml``, which presets the output latch to the
+       complement, reads both polarities and times Q's edge against SAE. A copy with the
+       input pair swapped fails it (design notes).
+   * - 44
+     - The flow can pass with constraints missing. ``flow/sta.tcl`` prints ``check_setup
+       -verbose`` and ``flow/run.py`` never reads it, so an unclocked register or a lost
+       input delay leaves a finite slack.
+     - moderate
+     - The flow fails on any ``check_setup`` finding and prints the number of timed
+       endpoints.
+     - ``flow/run.py`` fails a corner whose slack is infinite (unit test
+       ``test_unconstrained_slack``), which catches a design with nothing timed but not one
+       lost constraint. Open: the ``check_setup`` findings (build order 8).
+   * - 45
+     - The sense amplifier resolves slowly at 0.90 V. At ss_cold SAE to Q takes 1.83 to
+       2.41 ns for splits of 182 down to 24 mV (0.93 to 1.04 ns at ss, 85 C, 1.08 V), because
+       the losing node sags to about 0.52 V and the 1/0.6 um latch pMOS restores it slowly.
+       About 2 ns of the 6.45 ns t_access_low is the amplifier, and ``offset`` does not settle
+       at ss_cold, 0.90 V.
+     - serious
+     - A latch that resolves a 50 mV split within 0.6 ns at ss_cold, 0.90 V, with an offset
+       sigma of at most 10 mV on two seeds.
+     - Rows t_access_std and t_access_low; sa_offset_sigma on signoff's seed and on
+       ``--seed 2``; SAE to Q at ss_cold, 0.90 V and at ss, 85 C, 1.08 V in the design notes.
+   * - 46
+     - No low-range read runs under mismatch. The mismatch pattern rows only write, and
+       ``offset`` is judged at 1.2 V.
+     - moderate
+     - A project row runs a reading quarter under mismatch at ss_cold, 0.90 V, once the
+       replica sets the split.
+     - The reading quarters of pattern_low, without mismatch, and sa_offset_sigma at tt,
+       1.2 V. Open: the reading quarter under mismatch (build order 6); no run covers it yet.
+   * - 47
+     - The read's bit lines swing far past what the latch needs. The chain is timed for
+       ss_cold, 0.90 V, so at tt, 1.2 V the selected line falls to 0.59 V and the
+       half-selected one to 0.41 V on all 16 columns, and the bit slices draw 1.56 pJ in a
+       read. No fixed chain bounds the swing at every corner.
+     - serious
+     - A replica bit line ends the read word line and fires SAE at a fixed fraction of the
+       swing at every corner (Amrutur and Horowitz, "A replica technique for wordline and
+       sense control in low-power SRAMs", IEEE JSSC, 1998).
+     - Row energy (unmet) prices the read, and the reading quarters hold the split at SAE
+       above 100 mV but not below any bound. Open: the replica bit line (build order 6); no
+       run prints the swing yet.
+   * - 48
+     - The kick loses 2.5 to 4 points between its dip and the word line's fall, most at
+       ff_hot, so the standard range's floor (9.02 % at ff_hot, 1.32 V) spreads its window
+       over 3.9 points where the dips alone spread 1.2. That floor keeps the access device at
+       0.6 um, because 0.7 um gave a ratio of 0.139 but lost a write at 1.32 V.
+     - serious
+     - What drains NEG during the pulse at ff_hot is measured and the largest drain is cut,
+       so that the standard range holds at least 11 % at word-line fall at every corner. The
+       access device is then chosen on the ratio with three seeds.
+     - Rows nbl_depth_std and nbl_depth_low judge the dip and the level at word-line fall at
+       every corner, and ``nbl`` prints the level at the word line's rise. The goal
+       wl_crit_ratio runs on signoff's seed alone and the cell sweep ran on two. Open: the
+       held kick and the three-seed choice (build order 7).
+   * - 49
+     - The drawn periphery carries more wire than the cells it serves: 78.7 fF in the write
+       driver and 75.1 fF in the sense amplifier against 58.4 fF for the 16-cell pair, at
+       twice the slice's pitch, and every access switches much of it in eight slices.
+     - moderate
+     - Each energy cut is measured on the extracted column, and the periphery is folded to
+       the slice's pitch when it is drawn again.
+     - Row energy, with the extracted column, prints the bit slices' share (1.748 of
+       3.050 pJ). Open: the read's share (build order 6) and the periphery at the slice's
+       pitch (build order 9, finding 27); no run covers them yet.
+   * - 50
+     - Two plots say less than their titles suggest. Every datasheet plot names whatever run
+       string is typed to ``make plots``, and ``doc/cell_sweep.png`` is drawn from figures
+       typed into the sweep script, measured with earlier C1 and C2.
+     - moderate
+     - The run's name comes from the run's own report, and recorded figures are labelled as
+       recorded, with their commit.
+     - The design notes ("Unassisted write too fast for the assist to halve WL_crit") say
+       that the sweep's plot was drawn from the typed figures and give the sweep's C1 and C2.
+       The plots themselves say neither. Open (build order 8).
+   * - 51
+     - The planted reset fault's bench starts with RST_N low at time zero, so about a fifth
+       of its failures come from registers still unknown after power-up, not from the reset
+       during an access.
+     - moderate
+     - RST_N starts unknown and falls after time zero.
+     - The fault ``reset_during_access`` fails row logic_bench, whose bench still holds RST_N
+       low from time zero. The reset test already starts RST_N unknown. Open: the logic
+       bench's power-up (build order 8).
+
+Findings on the revised plan
+----------------------------
+
+The plan as revised for the findings above (a read timed by a replica bit line, a held kick
+and guards in the control logic) was read for faults between its parts, in ordinary operation,
+at the limits and against the budgets. The clamp's timing in finding 54 was checked against an
+``nbl`` run at ff_hot, 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 52
+     - The replica gives about half the split that the plan quotes. A bare replica line (16
+       cells, about 11 fF of wire and a precharge, 14 to 17 fF) against the sensed line's
+       32.2 fF (read mux, RBL's wire and input pair) leaves about 70 mV at the trip with
+       k = 3 at 0.90 V. That is under the 100 mV that the pattern counts and under three
+       offset sigmas with margin, and the weakest cell gives less. The detector-to-SAE delay
+       that would make up the rest does not track the cell.
+     - serious
+     - The replica line is loaded like the sensed line (its own read mux leg, RBL's wire and
+       a dummy input pair) before k is chosen. The budget holds the replica's mismatch
+       (sigma/√k), the detector's threshold shift at sf and fs, and the latch's offset. The
+       reading quarter under mismatch runs at sf_cold as well as ss_cold.
+     - The reading quarters of the pattern rows count every split under 100 mV at SAE at
+       every corner, and the model bench prints the transistors' split_at_sae_mv at 0.90 V,
+       both on today's fixed chain. Open: the replica line and the reads under mismatch
+       (build order 6); no run covers it yet.
+   * - 53
+     - The read word line closes about seven gates after the trip (WLEN, the predecoder's
+       NAND and inverter, the word-line driver's NAND and inverter), and at ss_cold, 0.90 V
+       the decoder takes about 1.5 ns to close a row. The swing is then not bounded, and the
+       read's energy falls by a fifth, not a half.
+     - serious
+     - The detector's stop reaches the last stage of every word-line driver through one
+       buffer, so the row closes within about three gates of the trip. ``access`` prints both
+       lines' swing at word-line fall and ``energy`` the bit lines' share.
+     - Row energy (unmet) prices the read on today's chain. Nothing prints the swing at
+       word-line fall. Open: the stop path (build order 6); no run covers it yet.
+   * - 54
+     - Most of the kick's loss is the flip, not a drain that can be cut. At ff_hot, 1.32 V
+       the dip of 11.60 % falls to 10.23 % by the word line's rise and to 9.02 % by its fall.
+       An earlier probe put 11.4 fC on the line while the word line was open, most of it in
+       the flip, and under 0.5 fC through the clamp and the off pull-down. An 11 % floor
+       under a 13 % dip needs the loss cut from 2.6 to 2 points, and a larger node costs
+       energy and the column's last 15 um\ :sup:`2`. The clamp does close after the word line
+       (0.217 ns at ff_hot, 1.32 V).
+     - serious
+     - The hold is set from a measured charge budget (before the word line rises, during the
+       flip and after it), and the cell is judged on the depth while it flips. A second,
+       smaller plate step after the flip or a shorter lead at the fast corners is weighed
+       beside cutting drains, and the clamp keeps closing after the word line at every
+       corner.
+     - ``nbl`` prints the dip, the level at the word line's rise and fall, and
+       clamp_close_after_wl_ns at every corner. Rows nbl_depth_std, nbl_depth_low and
+       nbl_written_std judge the dip, the level at word-line fall and the write. Open: the
+       charge budget and the held kick (build order 7); no run measures the depth during the
+       flip yet.
+   * - 55
+     - BUSY is PREB, which falls as the precharge turns on, so a clock gate held by BUSY
+       would take an edge while the lines recover. At ss_cold, 0.90 V the next access could
+       start about 1 ns into a precharge sized for 95 % in 1.0 ns, and a read of another row
+       that holds the complement in the same columns would lose part of its split. A read of
+       the same word or of its column mate cannot show it. BUSY is also asynchronous to CLK
+       and enters two clock-gate latches, so an edge near its fall can give a runt gated
+       clock.
+     - serious
+     - BUSY stays high until the lines have recovered (for example until the replica line is
+       back above 95 % of VDD), and one latch samples it for both clock gates. The datasheet
+       gives the minimum cycle as a setup of the next edge to BUSY's fall, and a bench puts an
+       edge right at BUSY's fall followed by a read of the complement in another row.
+     - Open: BUSY, its latch, the cycle table and the bench (build order 8); no run covers it
+       yet. BUSY gates no clock today.
+   * - 56
+     - The reset hold-off cancels itself at a clock edge and has no bound. A reset that falls
+       after the gated clock reaches the flip-flops but before ACT rises asserts inside their
+       removal window and releases as ACT rises, so some registers may clear and others not.
+       A read whose DONE came only from the replica would never end if the replica did not
+       trip (for example with the replica line low after power-up), and ACT and BUSY would
+       stay high.
+     - serious
+     - RST_N enters the clock gate's enable as CE does, and the datasheet gives its setup and
+       hold to CLK's edge, tested at both bounds. The chain's last unit still ends every
+       read, so a replica that does not trip costs time and never hangs the macro.
+     - The RTL already gates the clock with RST_N, but the datasheet gives no setup or hold
+       for it and no bench resets at the bounds. Open (build order 8). DONE comes from the
+       chain alone today, so no read can hang yet. Open: the chain kept as a backstop behind
+       the replica (build order 6); no run covers it yet.
