@@ -136,7 +136,8 @@ and isolation inverters, latch pMOS and reset devices) are drawn as mirror image
 TAIL spine, and RBLB crosses its top on Metal5 to the mirror image of RBL's place, so that
 the two halves see the same wires (`doc/design_notes.rst`, "Latch nMOS share of the offset,
 and the mirrored amplifier"). `signoff run signoff/column.toml` judges DRC (the kit's KLayout deck), LVS,
-the extracted netlist and a read of the column alone. The figures below come from `signoff
+the extracted netlist and two reads of the column alone, a 0 and then a 1, each of which must
+turn Q over within 2.5 ns of SAE. The figures below come from `signoff
 run signoff/column.toml` (areas) and `signoff extract signoff/column.toml CELL` (wire, the sum
 of the extracted wire capacitors, each net's coupling counted once) on the layout of the
 commit that the Results name.
