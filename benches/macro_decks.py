@@ -332,12 +332,23 @@ def pattern_deck():
     return lines
 
 
+# Inner nodes of the sense amplifier while SAE is low, as the extracted column names them
+IDLE_HIGH = ("sn", "sp", "dn", "dp", "setb", "resetb")
+IDLE_LOW = ("set", "reset")
+
+
 def latch_preset(first):
     """Initial conditions that leave every sense latch holding the complement of the word first."""
-    lines = ["* sense latches hold the complement of the first word read"]
+    # The amplifier's inner nodes start idle with it. Left at 0 V by uic, SETB and RESETB both
+    # start low, and the set-reset latch then ends wherever the start-up race leaves it.
+    lines = ["* sense latches hold the complement of the first word read, amplifiers idle"]
     for bit in range(BITS):
         high, low = ("qr", "qs") if first >> bit & 1 else ("qs", "qr")
-        lines.append(f".ic v(xmem.xbit{bit}.xcol.xsa_{high})={{vdd}} v(xmem.xbit{bit}.xcol.xsa_{low})=0")
+        output = "{vdd}" if high == "qs" else "0"
+        amplifier = f"xmem.xbit{bit}.xcol.xsa_"
+        lines.append(f".ic v({amplifier}{high})={{vdd}} v({amplifier}{low})=0 v(Q{bit})={output}")
+        lines.append(" ".join([".ic"] + [f"v({amplifier}{node})={{vdd}}" for node in IDLE_HIGH]
+                              + [f"v({amplifier}{node})=0" for node in IDLE_LOW]))
     return lines
 
 

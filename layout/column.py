@@ -71,7 +71,7 @@ def size(cell):
 def column():
     top_pair = pair.colpair()
     driver = periphery.write_driver()
-    sense = periphery.sense_amp()
+    sense = periphery.sense_amp(periphery.width(driver))
     cell = gdstk.Cell("column")
 
     # Stack the sense amplifier, the write driver and the pair

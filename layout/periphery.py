@@ -39,9 +39,9 @@ SENSE_AMP_ROWS = [
     ("n", "~XCNA ~XINA1 ~XINA2 | XINB2 XINB1 XCNB", "RBL RBLB / - / SN / DN DP / SP / - / TAIL"),
     ("n", "~XISBN ~XISN ~XTAIL1 | XTAIL2 XIRN XIRBN"),
     ("p", "~XRDN ~XRSN ~XCPA | XCPB XRSP XRDP"),
-    ("p", "XISP XIRP XISBP XIRBP XQBP XQP"),
+    ("p", "XISP XIRP XISBP XIRBP XKP XQP"),
     ("p", "XSPA XSPB XRPA XRPB"),
-    ("n", "XSNA XSNB XRNA XRNB XQBN XQN"),
+    ("n", "XSNA XSNB XRNA XRNB XKN XQN"),
 ]
 
 # The first three rows are drawn as mirror images about the TAIL spine, and the two halves' spines
@@ -338,7 +338,7 @@ def draw_caps(cell, devices, field, spines, points):
 
 
 def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=False, order=(), centre=None,
-               mirror_ports=()):
+               mirror_ports=(), min_width=0.0):
     """Rows from the top down with Metal4 spines over them and the supply spines on Metal2 at the right.
 
     top_ports gives the x of each port on the top edge. Spines keep one pitch away from those
@@ -366,7 +366,7 @@ def draw_block(name, devices, rows, top_ports, left_ports, keep_clear=(), caps=F
         partners = {**dict(pairs), **{second: first for first, second in pairs}}
 
     # Size the cell and set the fixed spines
-    width = max(row.right for row in rows) + 0.15 + PITCH + 0.45
+    width = max(max(row.right for row in rows) + 0.15 + PITCH + 0.45, min_width)
     if caps:
         (c1, _), (c2, _), (cb, _) = (cap_size(devices, name) for name in ("XC1", "XC2", "XCB"))
         width = max(width, cb + 1.9, c1 + c2 + 3.7)
@@ -479,18 +479,26 @@ def write_driver():
                       ["D", "WEN", "NBLF", "LOWV"], keep_clear=clear, caps=True)
 
 
-def sense_amp():
+def sense_amp(min_width=0.0):
+    # Draw it at least as wide as the write driver above, so that the supply spines run straight
     devices = read_netlist("sense_amp")
     return draw_block("sense_amp", devices, SENSE_AMP_ROWS, {"RBL": RBL_X, "RBLB": RBLB_X}, ["SAE", "Q"],
                       keep_clear=(WBL_X, WBLB_X), order=SENSE_AMP_SPINES, centre="TAIL",
-                      mirror_ports=[("RBL", "RBLB")])
+                      mirror_ports=[("RBL", "RBLB")], min_width=min_width)
+
+
+def width(cell):
+    (x0, _), (x1, _) = next(p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == BOUNDARY)
+    return x1 - x0
 
 
 def main():
     (BUILD / "gds").mkdir(parents=True, exist_ok=True)
-    for build in (write_driver, sense_amp):
-        print(f"Drawing {build.__name__}", flush=True)
+    driver = None
+    for build in (write_driver, lambda: sense_amp(width(driver))):
+        print(f"Drawing {'sense_amp' if driver else 'write_driver'}", flush=True)
         cell = build()
+        driver = driver or cell
 
         # Write the cell with its PCells
         library = gdstk.Library(unit=1e-6, precision=1e-9)

@@ -189,5 +189,11 @@ def test_access_edges_follow_the_preset_and_the_words():
 def test_latch_preset_is_the_complement_of_each_bit():
     print("word 0x01 leaves bit 0 latched low and bit 1 latched high")
     lines = macro_decks.latch_preset(0x01)
-    assert ".ic v(xmem.xbit0.xcol.xsa_qr)={vdd} v(xmem.xbit0.xcol.xsa_qs)=0" in lines
-    assert ".ic v(xmem.xbit1.xcol.xsa_qs)={vdd} v(xmem.xbit1.xcol.xsa_qr)=0" in lines
+    assert ".ic v(xmem.xbit0.xcol.xsa_qr)={vdd} v(xmem.xbit0.xcol.xsa_qs)=0 v(Q0)=0" in lines
+    assert ".ic v(xmem.xbit1.xcol.xsa_qs)={vdd} v(xmem.xbit1.xcol.xsa_qr)=0 v(Q1)={vdd}" in lines
+
+    print("every amplifier starts idle, SETB and RESETB high and SET and RESET low")
+    for bit in range(macro_decks.BITS):
+        idle = next(line for line in lines if f"xbit{bit}.xcol.xsa_setb" in line)
+        for node, level in (("setb", "{vdd}"), ("resetb", "{vdd}"), ("set", "0"), ("reset", "0"), ("sn", "{vdd}"), ("sp", "{vdd}")):
+            assert f"v(xmem.xbit{bit}.xcol.xsa_{node})={level}" in idle.split()
