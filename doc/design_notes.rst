@@ -1204,3 +1204,212 @@ minutes over 70 quarters, ``wlcrit`` 134 minutes over 150 samples (54 s a sample
 ``energy``, ``leakage`` and ``flow`` under a minute each: 701 minutes, 88 on eight workers.
 The last two writing quarters under mismatch started at 03:27 and 03:28 and ran alone until
 03:35. The item stays in ``signoff/pending`` as ``simulation-cost``.
+
+Sense amplifier slow at 0.90 V
+------------------------------
+
+*Failed.* On the drawn column at ss_cold, 0.90 V, SAE to Q took 2.16 ns for a 136 mV split,
+and a 47 mV split was not resolved within the 1.9 ns that ``benches/sense_delay.sp`` holds
+SAE. At ss, 85 C, 1.08 V it took 0.95 to 1.12 ns, and t_access_std had 41 ps of margin.
+
+*Cause.* At ss_cold both device types have a threshold near 0.55 V (a 1/0.13 um nMOS carries
+2.8 uA at a gate of 0.55 V and 0.23 uA at 0.45 V), so at 0.90 V no level of SN and SP holds
+a latch nMOS and a latch pMOS on together. The input pair and the tail pull DN and DP down
+within about 0.15 ns of SAE, SN and SP then fall together to about 0.45 V before they part,
+and the winning side falls further only through a latch nMOS whose gate is the sagged losing
+side, in weak inversion. After the latch, SET reached Q through four more gates (SETB, the
+NAND latch and two output inverters), about 0.6 ns at ss_cold, 0.90 V. With the larger latch
+below, the reset devices also took 1.7 ns to bring SN, SP, DN and DP back to 90 % of VDD at
+ss_cold, 0.90 V, and a read that followed within 2.5 ns started from a low SN and decided the
+wrong way at 45 mV.
+
+*Fix.* The steps were chosen on schematic runs of one amplifier (two reads, the first of the
+opposite value, SAE through a kit buffer) and on the same runs with each device's gate
+stepped by 10 mV for its share of the offset. ``python3 sizing/sense_amp.py`` makes these
+runs for ``spice/sense_amp.sp`` or any netlist given with ``--netlist``. The intermediate
+netlists are not kept, so the figures of each step below come from runs that cannot be
+repeated from the project.
+
+1. Q is driven straight from SETB (pMOS) and RESET (nMOS), and the NAND latch holds Q between
+   reads through a weak inverter from QR. This took about 0.35 ns from SAE to Q at ss_cold,
+   0.90 V on the schematic.
+2. The latch nMOS went from 4/0.2 to 4/0.3 um and the latch pMOS from 1/0.6 to 1/0.3 um. Both
+   are faster at 0.90 V, and the pMOS step now moves the offset against the nMOS step.
+3. The tail went from 2 to 3 um, the isolation pMOS from 1.2 to 2 um, the input fingers from
+   3 to 4 um (the latch nMOS' height, so the row grows no taller), and the reset devices from
+   0.4/0.26 and 0.3/0.26 um to 0.8/0.2 and 0.6/0.13 um. The reset now takes 0.7 ns at
+   ss_cold, 0.90 V. With 0.8/0.26 um reset devices the single amplifier was 25 ps faster, but
+   the eight amplifiers' gates on SAE slowed its edge in the macro, and t_access_std read
+   3.652 ns against 3.575 ns with the shorter devices at that step.
+4. The SETB inverter's nMOS went from 0.6 to 1.2 um, because Q's rise (three gates after SN)
+   was 0.1 ns slower than its fall (two gates after SP).
+
+Tried and dropped: leaving DN and DP without a reset device was about 0.15 ns faster, but the
+threshold then moved by 19 mV with the last read's value at ss_cold, 0.90 V (hysteresis); a
+tail of 1 um or less, which cut the latch's share of the offset but slowed every corner; and
+pMOS devices from SETB and RESETB that pull the losing side up, which turn on only after the
+decision.
+
+The drawn column (``signoff sim signoff/column.toml sense_delay --corner ss_cold --at vdd=0.9
+--at split_mv=50,150``, and the same with ``--at vdd=1.08 --at temp=85``, extracted column)
+gives, with the split measured at RBL and RBLB just before SAE:
+
+===============================  =============  ===============  ===============
+Point                            Split at SAE   Before (Q rise,  After (Q rise,
+                                                Q fall)          Q fall)
+===============================  =============  ===============  ===============
+ss_cold, 0.90 V                  46 to 48 mV    no decision      1.067, 0.957 ns
+ss_cold, 0.90 V                  135 to 137 mV  2.155, 2.132 ns  0.920, 0.830 ns
+ss, 85 C, 1.08 V                 47 to 48 mV    1.122, 1.077 ns  0.562, 0.511 ns
+ss, 85 C, 1.08 V                 142 to 144 mV  0.980, 0.954 ns  0.478, 0.434 ns
+===============================  =============  ===============  ===============
+
+"Before" is the same bench on the layout of commit e6616b0. The target of 0.6 ns for a 50 mV
+split at ss_cold, 0.90 V is not met (``sense-delay-low`` in ``signoff/pending``). On the
+schematic the final amplifier alone takes 0.688 ns (Q rise) and 0.638 ns (Q fall) there
+(``python3 sizing/sense_amp.py``), so the drawn column's wire adds about half. The same script
+weighs each gate step by the device's Vt sigma (3.9 mV um) and gives an offset sigma of
+8.09 mV, the latch nMOS 4.49 mV and each input finger 2.41 mV of each side's share.
+
+In ``signoff sim signoff/mausel.toml access --corner ss_cold`` with this amplifier (and the
+mirrored fourth row of the next entry), t_access_std reads 3.513 ns (ss, 85 C, 1.08 V) and
+t_access_low 5.553 ns (ss_cold, 0.90 V), against 3.959 and 6.453 ns before, with the chain
+unchanged. ``signoff sim signoff/mausel.toml offset --corner tt`` gives an offset sigma of
+7.931 mV on signoff's seed and 8.584 mV with ``--seed 2`` (means +5.15 and +5.86 mV), against
+9.738 and 11.582 mV before. The column is 889.17 um2 (``signoff run signoff/column.toml``)
+and passes DRC and LVS.
+
+Offset of the mirrored amplifier moved by the output rows
+---------------------------------------------------------
+
+*Failed.* After the changes above, ``offset`` with no mismatch read +14.69 mV on the drawn
+column at tt (``signoff sim signoff/mausel.toml offset --corner tt --samples 0 --at lowv=0``),
+against +0.67 mV on the schematic, and the 30 samples had a mean of +14.4 mV on signoff's
+seed and +15.4 mV on the second seed.
+
+*Cause.* The isolation inverters' pMOS sat side by side in the fourth row, outside the
+mirrored rows. In the extracted netlist SN saw 0.41 fF to RESET where SP saw 0.03 fF to SET,
+and SP saw 0.69 fF to SETB where SN saw 0.02 fF to RESETB. With every coupling capacitor
+between SN or SP and SET, RESET, SETB or RESETB deleted from a copy of the extracted netlist,
+the same run gave +5.56 mV.
+
+*Fix.* The fourth row is drawn as mirror images about TAIL as well (isolation pMOS and the
+SETB and RESETB pull-ups), with the Q pull-up at its right end and the keeper's pMOS moved to
+the fifth row. The nominal offset is then +5.13 mV, near the +5.58 mV of the layout of commit
+e6616b0.
+
+Macro decks left the output latch to a start-up race
+----------------------------------------------------
+
+*Failed.* With the new amplifier, ``signoff sim signoff/mausel.toml access --corner ss_cold``
+found no falling Q edge at ss, 85 C, 1.08 V. Q0 fell from its preset 1.08 V to 0 within 2.5 ns
+of the start, before the first access.
+
+*Cause.* The decks preset only QS and QR with ``uic``, so SN, SP, SET, RESET, SETB and RESETB
+started at 0 V. Both NAND inputs and the Q pull-up's gate were then low, and the latch ended
+wherever the start-up race left it. The old output stage happened to end on the preset.
+
+*Fix.* ``benches/macro_decks.py`` and the model bench start every amplifier idle (SN, SP, DN,
+DP, SETB and RESETB at VDD, SET and RESET at 0) beside the latch and Q presets, and a unit test
+checks those lines for every bit.
+
+Sense amplifier narrower than the driver
+----------------------------------------
+
+*Failed.* With the shorter latch pMOS and the output buffer gone, the sense amplifier came out
+10.76 um wide under the 11.34 um write driver, and the column failed LVS (LOWV shorted to VDD
+and VSS) and DRC (three M2.b spacing errors near x = 10.1 um, y = 21 um).
+
+*Cause.* ``layout/column.py`` joins the two blocks' supply spines with Metal2 jogs that run
+from the driver's spine positions to the amplifier's, so a narrower amplifier moved the jogs
+under the driver's LOWV track.
+
+*Fix.* The amplifier is drawn at least as wide as the driver, so the supply spines run
+straight. The column then passed DRC and LVS at 889.17 um2.
+
+Column read check that a dead amplifier passed
+----------------------------------------------
+
+*Failed.* ``benches/column.sp`` ran one read from ``uic`` without presetting the sense
+amplifier's output latch, and counted it wrong only if Q was above VDD/2 at 4.0 ns, where a 0
+was expected. In ``signoff sim signoff/column.toml column`` (extracted column, commit
+e10008e) Q read 20 uV at 0.5 ns at tt and 0.21 V at ss_cold, before SAE rose, so an amplifier
+that never moved Q would have passed there. The 4.0 ns sample also came before the edge at
+ss_cold, where the amplifier then turned Q over 0.93 ns after SAE. With the input pair's gates
+exchanged between RBL and RBLB on a copy of the project, the old deck gave read_wrong 1 at tt
+and ff_hot but 0 at ss_cold.
+
+*Cause.* ``uic`` starts every node without an ``.ic`` at 0 V, so SETB and RESETB began low and
+the NAND latch ended wherever the start-up race left it. One read tests one polarity only, and
+a sample at a fixed time does not time the edge.
+
+*Fix.* The deck presets Q, QS and QR to 1 and starts from an operating point. It reads cell 0
+(a 0, against fifteen cells holding 1) and, after a 1.1 ns precharge, cell 1 (a 1). A read is
+wrong unless Q crosses VDD/2 in the expected direction after SAE's 50 % rise, within 2.5 ns of
+it, and is on that side at the end of the read. A measure that finds no edge leaves its time at
+0, before SAE, and the bench lists the two edge measures in ``may_fail``, so such a read
+counts as wrong instead of voiding the run. Read select is held on through precharge, as the
+decoder holds it on the selected leg, because switched off it left RBL and RBLB floating at
+the first read's levels and took 211 mV from the second read's split at ss_cold.
+``read_split`` is the smaller of the two signed splits.
+
+The planted fault ``swapped_input_pair`` (``signoff/column.toml``) crosses the input pair's
+gates on a copy of the project and redraws it, and ``signoff run signoff/column.toml`` on the
+amplifier above reports it caught by read_wrong with 2 bits at tt, ss_cold and ff_hot: Q stays
+at VDD through the first read and falls only in the second, 4.67 to 4.92 ns after the first
+SAE. The unbroken column reads 0 wrong bits, with SAE to Q of 0.247 and 0.272 ns at tt, 0.435
+and 0.461 ns at ss_cold (1.08 V) and 0.168 and 0.187 ns at ff_hot, for splits of 407 to
+780 mV.
+
+CI stopped at the first install on the system's Python
+------------------------------------------------------
+
+*Failed.* ``.ci/run`` stopped at once on a machine whose ``python3`` is the system's own:
+``python3 -m pip install`` is refused there as an externally managed environment (PEP 668).
+
+*Cause.* The script installed pytest, gdstk and matplotlib into whatever Python came first on
+the PATH.
+
+*Fix.* The Makefile makes a virtual environment under ``build/venv`` from the pinned
+``requirements.txt``, every script of the Makefile runs in it, and the command benches of
+``signoff/mausel.toml`` call ``build/venv/bin/python``. ``.ci/run`` installs ``python3-venv``
+with apt where ``ensurepip`` is missing. ``make build unit rules`` then passed on a clean clone
+with ``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME= PDK_ROOT=/opt/pdk``, where ``python3`` is
+the system's Python 3.13 (176 tests).
+
+Cost of one access at ss_cold, 0.90 V
+-------------------------------------
+
+The pending list gave about 24 CPU-s an access from an earlier deck, while the CI run of commit
+9207721 summed 459 minutes over 70 quarters of 32 accesses, about 12.3 CPU-s an access. One
+writing and one reading quarter were run with ``signoff sim signoff/mausel.toml pattern
+--corner ss_cold --at vdd=0.90 --at lowv=1 --at part=1 --samples 0 -j 1`` (and ``part=2``) on
+commit e10008e, then again by hand in the run folders with ``.option acct`` added to a copy of
+the deck and ``/usr/bin/time -v`` around ngspice. Both read 0 errors. Each quarter has an
+idle cycle and 32 accesses. CPU-s an access is the transient's time less the idle cycle, over
+32. The amplifier of commit e10008e has as many devices as today's.
+
+==========================================  ==================  ==================
+Figure                                      Writing quarter     Reading quarter
+==========================================  ==================  ==================
+Process CPU (user and system)               418.8 s             408.6 s
+Transient analysis                          413.2 s             402.9 s
+Device evaluation                           379.2 s (91.8 %)    368.4 s (91.4 %)
+Factor and solve (KLU)                      20.3 s (5.0 %)      21.0 s (5.2 %)
+Newton iterations                           21,185              20,240
+Time points accepted, rejected              3,812, 930          3,604, 883
+Start-up before the transient               5.6 s               5.7 s
+Idle cycle, 0 to 12 ns                      8.5 s               7.3 s
+CPU-s an access                             12.65               12.36
+Iterations an access                        646                 618
+==========================================  ==================  ==================
+
+The deck has 3,121 PSP devices (ngspice ``inventory``), 6,016 capacitors and 10,693
+equations: 1,536 devices are bitcells, 584 the control logic (512 in its 16 kit flip-flops),
+632 the bit-slice periphery, 196 the decoder, 101 the timing block and 72 the bench's input
+buffers. An iteration costs 19.5 to 19.9 ms, 5.7 us a device, and other jobs shared the
+machine during these runs, so the seconds carry about 10 %. An access is therefore within the
+20 CPU-s target, but the 70 quarters still need 430 to 490 CPU-minutes, 215 to 245 minutes on
+two cores before any other bench. The accounting points at the rejected time points (about
+28 an access, 4.5 iterations each) and at the devices outside the array (the flip-flops are
+16 % of the devices), not at the solver.

@@ -485,8 +485,8 @@ last column says "open".
      - The latch is preset to the complement, both polarities are read, and Q's edge is
        timed against SAE.
      - Row read_wrong of ``signoff/column.toml``, which presets the output latch to the
-       complement, reads both polarities and times Q's edge against SAE. A copy with the
-       input pair swapped fails it (design notes).
+       complement, reads both polarities and times Q's edge against SAE. The planted fault
+       ``swapped_input_pair`` crosses the input pair's gates and fails it at every corner.
    * - 44
      - The flow can pass with constraints missing. ``flow/sta.tcl`` prints ``check_setup
        -verbose`` and ``flow/run.py`` never reads it, so an unclocked register or a lost
@@ -507,7 +507,9 @@ last column says "open".
      - A latch that resolves a 50 mV split within 0.6 ns at ss_cold, 0.90 V, with an offset
        sigma of at most 10 mV on two seeds.
      - Rows t_access_std and t_access_low; sa_offset_sigma on signoff's seed and on
-       ``--seed 2``; SAE to Q at ss_cold, 0.90 V and at ss, 85 C, 1.08 V in the design notes.
+       ``--seed 2``; SAE to Q at ss_cold, 0.90 V and at ss, 85 C, 1.08 V from the
+       ``sense_delay`` bench in the design notes. The 0.6 ns aim is not met (1.07 ns at
+       ss_cold, 0.90 V) and stands in ``signoff/pending`` as ``sense-delay-low``.
    * - 46
      - No low-range read runs under mismatch. The mismatch pattern rows only write, and
        ``offset`` is judged at 1.2 V.

@@ -39,8 +39,8 @@ SENSE_AMP_ROWS = [
     ("n", "~XCNA ~XINA1 ~XINA2 | XINB2 XINB1 XCNB", "RBL RBLB / - / SN / DN DP / SP / - / TAIL"),
     ("n", "~XISBN ~XISN ~XTAIL1 | XTAIL2 XIRN XIRBN"),
     ("p", "~XRDN ~XRSN ~XCPA | XCPB XRSP XRDP"),
-    ("p", "XISP XIRP XISBP XIRBP XKP XQP"),
-    ("p", "XSPA XSPB XRPA XRPB"),
+    ("p", "~XISBP ~XISP | XIRP XIRBP XQP"),
+    ("p", "XSPA XSPB XRPA XRPB XKP"),
     ("n", "XSNA XSNB XRNA XRNB XKN XQN"),
 ]
 

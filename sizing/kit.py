@@ -28,8 +28,10 @@ def say(text):
     print(text, flush=True)
 
 
-def header(corner, mismatch=False):
-    process, temp, res, cap, hbt = CORNERS[corner]
+def header(corner, mismatch=False, temp=None):
+    """Model sections of the corner, at its temperature unless temp is given."""
+    process, corner_temp, res, cap, hbt = CORNERS[corner]
+    temp = corner_temp if temp is None else temp
     end = "_mismatch" if mismatch else ""
     diode = process if process in ("ss", "ff") else "tt"
     lines = [

@@ -12,7 +12,7 @@ XINB1 DP RBLB TAIL VSS sg13_lv_nmos w=4u l=0.17u $ same as XINA1
 XINB2 DP RBLB TAIL VSS sg13_lv_nmos w=4u l=0.17u $ same as XINA1
 
 * cross-coupled pair
-XCNA SN SP DN VSS sg13_lv_nmos w=4u l=0.3u $ the largest share of the offset, a 10 mV Vt step moves it about 14 mV; 1.2 um2 for 3.6 mV of Vt sigma, and at 0.3 um it was also faster at ss_cold, 0.9 V than at 0.2 um
+XCNA SN SP DN VSS sg13_lv_nmos w=4u l=0.3u $ the largest share of the offset, a 10 mV Vt step moves it about 13 mV; 1.2 um2 for 3.6 mV of Vt sigma, and at 0.3 um it was also faster at ss_cold, 0.9 V than at 0.2 um
 XCNB SP SN DP VSS sg13_lv_nmos w=4u l=0.3u $ same as XCNA
 XCPA SN SP VDD VDD sg13_lv_pmos w=1u l=0.3u $ restores the losing side; its Vt step moves the offset against XCNA's, and 0.3 um against 0.6 um cut the latch's share of the offset by about a tenth with XCNA at 0.3 um
 XCPB SP SN VDD VDD sg13_lv_pmos w=1u l=0.3u $ same as XCPA

@@ -131,24 +131,25 @@ bitcells with its ties, precharge, keeper and mux leg (`layout/colpair.py`, poly
 write driver and sense amplifier (`layout/periphery.py`, the kit's MOS and cap_cmim PCells).
 The sense amplifier sits at the bottom, the write driver above it with its three MIM
 capacitors over its transistors and its two pMOS kick-node capacitors in its top row, and
-the pair on top. The sense amplifier's first three rows (latch nMOS and input pair, tail
-and isolation inverters, latch pMOS and reset devices) are drawn as mirror images about its
-TAIL spine, and RBLB crosses its top on Metal5 to the mirror image of RBL's place, so that
-the two halves see the same wires (`doc/design_notes.rst`, "Latch nMOS share of the offset,
-and the mirrored amplifier"). `signoff run signoff/column.toml` judges DRC (the kit's KLayout deck), LVS,
+the pair on top. The sense amplifier is drawn at the write driver's width, so that the supply
+spines run straight through both. Its first four rows (latch nMOS and input pair, tail and
+isolation nMOS, latch pMOS and reset devices, isolation pMOS and the SETB and RESETB
+pull-ups) are drawn as mirror images about its TAIL spine, and RBLB crosses its top on Metal5
+to the mirror image of RBL's place, so that the two halves see the same wires
+(`doc/design_notes.rst`, "Latch nMOS share of the offset, and the mirrored amplifier" and
+"Offset of the mirrored amplifier moved by the output rows"). `signoff run signoff/column.toml` judges DRC (the kit's KLayout deck), LVS,
 the extracted netlist and two reads of the column alone, a 0 and then a 1, each of which must
 turn Q over within 2.5 ns of SAE. The figures below come from `signoff
-run signoff/column.toml` (areas) and `signoff extract signoff/column.toml CELL` (wire, the sum
-of the extracted wire capacitors, each net's coupling counted once) on the layout of the
-commit that the Results name.
+run signoff/column.toml` on the layout of the commit that the Results name: the areas, and the
+wire, the sum of the extracted wire capacitors of each cell that its report gives.
 
 | Cell | Size | Area (signoff) | Wiring (Magic) |
 |---|---|---|---|
 | bitcell (pitch) | 2.89 x 1.88 um | 5.43 um2 (10.59 um2 as the single drawn cell, with its tie row and rails) | |
 | colpair | 2.89 x 38.77 um (3.18 um with the ground rails that straddle its edges) | 123.3 um2 | 58.4 fF |
 | write_driver | 11.34 x 19.41 um | 220.1 um2 | 78.7 fF |
-| sense_amp | 11.36 x 18.74 um | 212.9 um2 | 75.1 fF |
-| column | 11.36 x 76.92 um (11.51 um with the rails) | 884.96 um2, against the 900 um2 limit | 223.7 fF |
+| sense_amp | 11.34 x 19.24 um | 218.2 um2 | 75.3 fF |
+| column | 11.34 x 77.42 um (11.49 um with the rails) | 889.17 um2, against the 900 um2 limit | 224.0 fF |
 
 The bitcell's devices are 0.15/0.13 um (pull-up), 0.15/0.3 um (pull-down) and 0.15/0.6 um
 (access); `doc/design_notes.rst` ("Unassisted write too fast for the assist to halve
@@ -230,7 +231,8 @@ a minute on two cores. The IHP traps of the stock flow are met by a clock-tree c
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
 each must fail the check named beside it. The layout fault stands in `signoff/column.toml`,
-because `signoff/mausel.toml` is of kind models, which has no DRC check.
+because `signoff/mausel.toml` is of kind models, which has no DRC check, and so does the
+crossed input pair, whose row read_wrong judges the column alone.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -238,12 +240,16 @@ because `signoff/mausel.toml` is of kind models, which has no DRC check.
 | `small_kick_capacitor` | C1 drawn at C2's size, 18.6 instead of 37.6 fF, which moves the model's NBL depth | nbl_depth_std: the depth falls under its 8 % floor |
 | `wide_word_line` | The bitcell's Metal2 word line widened to 0.905 um, 0.2 um from the bit-line contact pads | DRC of the column (M2.b) |
 | `reset_during_access` | The control registers take RST_N at once, also while BUSY is high | logic_bench |
+| `swapped_input_pair` | The sense amplifier's input pair takes RBL and RBLB the wrong way round | read_wrong of the column: both reads come out inverted |
 
 ## Use
 
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog, OpenROAD with
-its flow scripts (ORFS) under `FLOW_HOME`, Python 3 with pytest and matplotlib, and
-`signoff`, the sign-off command installed on the design machines. `signoff` runs the benches
+its flow scripts (ORFS) under `FLOW_HOME`, Python 3.11 or later with its `venv` module, and
+`signoff`, the sign-off command installed on the design machines. The Makefile makes a
+virtual environment under `build/venv` and installs pytest, gdstk and matplotlib there from
+the pinned `requirements.txt`; every script of the Makefile and every command bench of
+`signoff/mausel.toml` runs in it, so the system's own Python is left as it is. `signoff` runs the benches
 over corners and mismatch and judges every row of the specification. Only a run whose last
 line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list.
 
@@ -262,10 +268,11 @@ column on the design of commit 3aa777e: 33 of its 35 cases pass, and `offset` gi
 figure, because the drawn amplifier resolves a split of a few millivolts more slowly than the
 bench waits there (`sa-crossings-offset` in `signoff/pending`).
 
-You also need KLayout with its Python module (for the kit's PCells and DRC deck), Magic and
-Netgen, and gdstk, which `.ci/run` installs from PyPI.
+You also need KLayout with its Python module (for the kit's PCells and DRC deck, found through
+`PYTHON_EXE`), Magic and Netgen.
 
-CI runs `.ci/run`, which installs what it needs and calls `make test`. On 8 cores the run
+CI runs `.ci/run`, which installs `make`, `patch` and `python3-venv` with apt where they are
+missing and calls `make test`. On 8 cores the run
 above took 91 minutes (02:06 to 03:37), within the 100 minutes that the project bounds it by
 but far over the 30 minutes that the specification aims at; the runs of commits 3aa777e,
 eb2de09 and de189eb took 88, 111 and 88 minutes. The 70 pattern quarters take most of the
