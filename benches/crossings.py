@@ -277,7 +277,7 @@ def write_doc(jobs, corners):
         "labels the runs " + " and ".join(f'"{kind}"' for kind in kinds) + " because the other cells are not drawn. The runs",
         f"are those of ``benches/crossings.py`` under ``{OUT}``.",
         "",
-        "You can repeat the runs with ``python3 benches/crossings.py`` from the project's root.",
+        "You can repeat the runs with ``make crossings`` from the project's root.",
         f"The script calls ``signoff sim`` on ``{CONFIG}``, two runs at a time,",
         "takes about ten minutes and rewrites this page. It exits with 1 when a case misses a row",
         "and with 2 when a run could not be made.",

@@ -11,7 +11,7 @@ macro its schematic, since ``signoff/mausel.toml`` gives the column its layout; 
 labels the runs "schematic" because the other cells are not drawn. The runs
 are those of ``benches/crossings.py`` under ``build/crossings``.
 
-You can repeat the runs with ``python3 benches/crossings.py`` from the project's root.
+You can repeat the runs with ``make crossings`` from the project's root.
 The script calls ``signoff sim`` on ``signoff/crossings/crossings.toml``, two runs at a time,
 takes about ten minutes and rewrites this page. It exits with 1 when a case misses a row
 and with 2 when a run could not be made.
@@ -93,49 +93,49 @@ Results
    * - Read path, CLK to Q
      - ``access``
      - ss_cold, 0.90 V, LOWV = 1
-     - * t_ns 6.453 (access time, ns)
+     - * t_ns 5.553 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold, 1.08 V, LOWV = 0
-     - * t_ns 3.753 (access time, ns)
+     - * t_ns 3.301 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_1.08v_lowv0/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot, 0.90 V, LOWV = 1
-     - * t_ns 3.516 (access time, ns)
+     - * t_ns 3.124 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * t_ns 3.52 (access time, ns)
+     - * t_ns 3.128 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot_rc_wcs --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * t_ns 1.894 (access time, ns)
+     - * t_ns 1.713 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ff_hot_rc_wcs --at vdd=1.32 --at lowv=0 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_1.32v_lowv0/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * t_ns 6.447 (access time, ns)
+     - * t_ns 5.549 (access time, ns)
      - * ``t_access_low`` at most 7 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold_rc_bcs --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_0.90v_lowv1/access``
    * - Read path, CLK to Q
      - ``access``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * t_ns 3.744 (access time, ns)
+     - * t_ns 3.289 (access time, ns)
      - * ``t_access_std`` at most 4 ns (signoff verdict)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml access --corner ss_cold_rc_bcs --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_1.08v_lowv0/access``
@@ -169,7 +169,7 @@ Results
    * - Write driver
      - ``nbl``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * depth_pct 17.71 and 14.15 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 17.7 and 14.14 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_low`` at least 12, at most 20 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -178,7 +178,7 @@ Results
    * - Write driver
      - ``nbl``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * depth_pct 12.31 and 9.833 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 12.3 and 9.832 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_std`` at least 8, at most 14 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -196,7 +196,7 @@ Results
    * - Write driver
      - ``nbl``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * depth_pct 11.9 and 9.328 (depth at the dip and at word-line fall, % of VDD)
+     - * depth_pct 11.9 and 9.327 (depth at the dip and at word-line fall, % of VDD)
        * written 1 (cell written)
      - * ``nbl_depth_std`` at least 8, at most 14 % of VDD (signoff verdict)
        * ``nbl_written_std`` at least 1 cells (row bounds, nominal run)
@@ -205,49 +205,49 @@ Results
    * - Sense amplifier
      - ``offset``
      - ss_cold, 0.90 V, LOWV = 1
-     - * mv -66.55 (offset, mV)
+     - * mv 3.836 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
-     - fail
+     - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ss_cold, 1.08 V, LOWV = 0
-     - * mv -6.587 (offset, mV)
+     - * mv 4.153 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_1.08v_lowv0/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot, 0.90 V, LOWV = 1
-     - * mv -8.666 (offset, mV)
+     - * mv 3.591 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot_rc_wcs, 0.90 V, LOWV = 1
-     - * mv -9.525 (offset, mV)
+     - * mv 2.83 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot_rc_wcs --at vdd=0.9 --at lowv=1 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ff_hot_rc_wcs, 1.32 V, LOWV = 0
-     - * mv 8.29 (offset, mV)
+     - * mv 2.356 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ff_hot_rc_wcs --at vdd=1.32 --at lowv=0 --at temp=85 --samples 0 -j 1 --out build/crossings/ff_hot_rc_wcs_1.32v_lowv0/offset``
    * - Sense amplifier
      - ``offset``
      - ss_cold_rc_bcs, 0.90 V, LOWV = 1
-     - * mv -64.67 (offset, mV)
+     - * mv 4.623 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
-     - fail
+     - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold_rc_bcs --at vdd=0.9 --at lowv=1 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_0.90v_lowv1/offset``
    * - Sense amplifier
      - ``offset``
      - ss_cold_rc_bcs, 1.08 V, LOWV = 0
-     - * mv -5.506 (offset, mV)
+     - * mv 5.217 (offset, mV)
      - * ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run)
      - pass
      - ``signoff sim signoff/crossings/crossings.toml offset --corner ss_cold_rc_bcs --at vdd=1.08 --at lowv=0 --at temp=0 --samples 0 -j 1 --out build/crossings/ss_cold_rc_bcs_1.08v_lowv0/offset``
@@ -263,7 +263,7 @@ Results
    * - Bit cell and half-selected column
      - ``halfsel``
      - ss_cold, 1.08 V, LOWV = 0
-     - * snm_mv 220.5 (half-selected SNM, mV)
+     - * snm_mv 220.6 (half-selected SNM, mV)
        * flips 0 (flipped cells)
      - * ``snm_halfsel`` at least 60 mV (row bounds, nominal run)
        * ``halfsel_flips`` at most 0 cells (row bounds, nominal run)
@@ -374,5 +374,5 @@ Results
 Failing cases
 -------------
 
-* ``offset`` at ss_cold, 0.90 V, LOWV = 1 gives mv -66.55, so it misses ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run).
-* ``offset`` at ss_cold_rc_bcs, 0.90 V, LOWV = 1 gives mv -64.67, so it misses ``sa_offset_sigma`` at most 12 mV (row bounds, nominal run).
+Every case meets its rows.
+

@@ -1138,8 +1138,10 @@ Offset of the model drawn at 1.2 V
 (the ``model`` bench's offset decks, the kit's mismatch sections, extracted column).
 
 *Cause.* Not established: either the amplifier's offset depends this much on the supply, or
-a split of a few millivolts does not settle within the deck's 2.8 ns wait at 0.90 V, as at
-ss_cold (``sa-crossings-offset`` in ``signoff/pending``).
+a split of a few millivolts does not settle within the deck's 2.8 ns wait at 0.90 V, as the
+crossing runs then found at ss_cold. With the faster amplifier of "Sense amplifier slow at
+0.90 V" the crossing runs settle at every case (+2.36 to +5.22 mV with no mismatch), but the
+offset at tt, 0.90 V under mismatch was not run again.
 
 *Fix.* None yet. The ``model`` bench draws its offset sigma from 8 samples at 1.2 V at each
 corner, which the sa_offset_sigma row judges at tt. Reads in the macro split by 100 mV or

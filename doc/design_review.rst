@@ -321,9 +321,9 @@ The column drawn and extracted was read against the specification and the revise
      - The crossing runs were made before the drawn column went in place.
      - moderate
      - ``make crossings`` again on the final cell, clamp, capacitors and mirrored sense
-       amplifier (commit 3aa777e): 33 of 35 cases pass;
-       ``offset`` at ss_cold, 0.90 V, with either passive corner gives no settled figure
-       (``sa-crossings-offset`` in ``signoff/pending``).
+       amplifier (commit 3aa777e): 33 of 35 cases passed, and ``offset`` at ss_cold, 0.90 V,
+       with either passive corner gave no settled figure. On the faster amplifier (commit
+       9e6540c) all 35 cases pass, ``offset`` at +2.36 to +5.22 mV.
      - ``doc/crossings.rst``
    * - 29
      - The kick window could not be met as first written.

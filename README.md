@@ -263,10 +263,8 @@ make plots RUN="CI run of commit 1234567"  # the datasheet's plots from build/si
 ```
 
 The committed `doc/crossings.rst` is the `make crossings` run made with the extracted
-column on the design of commit 3aa777e: 33 of its 35 cases pass, and `offset` gives -9.5 to
-+8.3 mV with no mismatch at five of its seven cases; at ss_cold, 0.90 V, it gives no settled
-figure, because the drawn amplifier resolves a split of a few millivolts more slowly than the
-bench waits there (`sa-crossings-offset` in `signoff/pending`).
+column on the design of commit 9e6540c: all 35 cases pass, and `offset` settles at every one
+of its seven cases, at +2.36 to +5.22 mV with no mismatch.
 
 You also need KLayout with its Python module (for the kit's PCells and DRC deck, found through
 `PYTHON_EXE`), Magic and Netgen.
