@@ -337,18 +337,22 @@ IDLE_HIGH = ("sn", "sp", "dn", "dp", "setb", "resetb")
 IDLE_LOW = ("set", "reset")
 
 
+def amplifier_preset(amplifier, output, value):
+    """Initial conditions of one sense amplifier, idle, with its output latch holding value."""
+    # The inner nodes start idle with the latch. Left at 0 V by uic, SETB and RESETB both start
+    # low, and the set-reset latch then ends wherever the start-up race leaves it.
+    high, low = ("qs", "qr") if value else ("qr", "qs")
+    level = "{vdd}" if value else "0"
+    return [f".ic v({amplifier}{high})={{vdd}} v({amplifier}{low})=0 v({output})={level}",
+            " ".join([".ic"] + [f"v({amplifier}{node})={{vdd}}" for node in IDLE_HIGH]
+                     + [f"v({amplifier}{node})=0" for node in IDLE_LOW])]
+
+
 def latch_preset(first):
     """Initial conditions that leave every sense latch holding the complement of the word first."""
-    # The amplifier's inner nodes start idle with it. Left at 0 V by uic, SETB and RESETB both
-    # start low, and the set-reset latch then ends wherever the start-up race leaves it.
     lines = ["* sense latches hold the complement of the first word read, amplifiers idle"]
     for bit in range(BITS):
-        high, low = ("qr", "qs") if first >> bit & 1 else ("qs", "qr")
-        output = "{vdd}" if high == "qs" else "0"
-        amplifier = f"xmem.xbit{bit}.xcol.xsa_"
-        lines.append(f".ic v({amplifier}{high})={{vdd}} v({amplifier}{low})=0 v(Q{bit})={output}")
-        lines.append(" ".join([".ic"] + [f"v({amplifier}{node})={{vdd}}" for node in IDLE_HIGH]
-                              + [f"v({amplifier}{node})=0" for node in IDLE_LOW]))
+        lines += amplifier_preset(f"xmem.xbit{bit}.xcol.xsa_", f"Q{bit}", 1 - (first >> bit & 1))
     return lines
 
 

@@ -1281,6 +1281,12 @@ unchanged. ``signoff sim signoff/mausel.toml offset --corner tt`` gives an offse
 9.738 and 11.582 mV before. The column is 889.17 um2 (``signoff run signoff/column.toml``)
 and passes DRC and LVS.
 
+The larger devices cost charge. ``signoff sim signoff/mausel.toml energy --corner tt`` reads
+3.168 pJ against 3.050 pJ in the CI run of commit 9207721: the bit slices draw 1.76 pJ in the
+read against 1.56 pJ, eight amplifiers at about 25 fJ each, and the timing block 0.523 pJ
+against 0.509 pJ for the heavier SAE. The energy row was already over its limit and stays in
+``signoff/pending``.
+
 Offset of the mirrored amplifier moved by the output rows
 ---------------------------------------------------------
 

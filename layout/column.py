@@ -63,20 +63,15 @@ def mirror(track):
     return pair.WIDTH - track[1], pair.WIDTH - track[0]
 
 
-def size(cell):
-    (x0, y0), (x1, y1) = next(p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == BOUNDARY)
-    return x1 - x0, y1 - y0
-
-
 def column():
     top_pair = pair.colpair()
     driver = periphery.write_driver()
-    sense = periphery.sense_amp(periphery.width(driver))
+    sense = periphery.sense_amp(periphery.size(driver)[0])
     cell = gdstk.Cell("column")
 
     # Stack the sense amplifier, the write driver and the pair
-    driver_width, driver_height = size(driver)
-    sense_width, sense_height = size(sense)
+    driver_width, driver_height = periphery.size(driver)
+    sense_width, sense_height = periphery.size(sense)
     driver_y = sense_height
     pair_y = driver_y + driver_height
     cell.add(gdstk.Reference(sense), gdstk.Reference(driver, (0, driver_y)), gdstk.Reference(top_pair, (0, pair_y)))
@@ -138,7 +133,7 @@ def column():
             if text.text in PORTS[block.name]:
                 label(cell, (text.layer, 0), text.text, text.origin[0], text.origin[1] + y)
 
-    rect(cell, BOUNDARY, 0, 0, max(driver_width, sense_width), pair_y + size(top_pair)[1])
+    rect(cell, BOUNDARY, 0, 0, max(driver_width, sense_width), pair_y + periphery.size(top_pair)[1])
     return cell
 
 
@@ -204,7 +199,7 @@ def main():
     # Assemble the column
     print("Drawing column", flush=True)
     cell = column()
-    width, height = size(cell)
+    width, height = periphery.size(cell)
     (left, _), (right, _) = cell.bounding_box()
     print(f"  column: {width:.2f} x {height:.2f} um, {width * height:.1f} um2, drawn from x = {left:.3f} to {right:.3f} um")
     write(cell)

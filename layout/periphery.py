@@ -487,19 +487,19 @@ def sense_amp(min_width=0.0):
                       mirror_ports=[("RBL", "RBLB")], min_width=min_width)
 
 
-def width(cell):
-    (x0, _), (x1, _) = next(p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == BOUNDARY)
-    return x1 - x0
+def size(cell):
+    """Width and height of a cell's boundary."""
+    (x0, y0), (x1, y1) = next(p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == BOUNDARY)
+    return x1 - x0, y1 - y0
 
 
 def main():
     (BUILD / "gds").mkdir(parents=True, exist_ok=True)
-    driver = None
-    for build in (write_driver, lambda: sense_amp(width(driver))):
-        print(f"Drawing {'sense_amp' if driver else 'write_driver'}", flush=True)
-        cell = build()
-        driver = driver or cell
-
+    print("Drawing write_driver", flush=True)
+    driver = write_driver()
+    print("Drawing sense_amp", flush=True)
+    sense = sense_amp(size(driver)[0])
+    for cell in (driver, sense):
         # Write the cell with its PCells
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell, *cell.dependencies(True))

@@ -288,9 +288,7 @@ def control_deck(corner):
     lines += ["", "* row 15 of the drawn column holds 0 and row 14 holds 1; the latch holds 1 before the first read"]
     cells = [(f"xcol.xpair_xcell{row}_", 0 if row == 15 else 1) for row in range(16)]
     lines += states.ic_lines(cells)
-    lines += [".ic v(xcol.xsa_qs)={vdd} v(xcol.xsa_qr)=0 v(Q0)={vdd}",
-              ".ic " + " ".join(f"v(xcol.xsa_{node})={{vdd}}" for node in ("sn", "sp", "dn", "dp", "setb", "resetb"))
-              + " v(xcol.xsa_set)=0 v(xcol.xsa_reset)=0"]
+    lines += macro_decks.amplifier_preset("xcol.xsa_", "Q0", 1)
 
     lines += ["", ".save v(CLK) v(WL15) v(sae) v(done) v(Q0) v(rbl) v(rblb)", ""]
     reads = ((first, "fall", 1), (second, "rise", 2))
