@@ -1253,8 +1253,8 @@ pMOS devices from SETB and RESETB that pull the losing side up, which turn on on
 decision.
 
 The drawn column (``signoff sim signoff/column.toml sense_delay --corner ss_cold --at vdd=0.9
---at split_mv=50,150``, and the same with ``--at vdd=1.08 --at temp=85``, extracted column)
-gives, with the split measured at RBL and RBLB just before SAE:
+--at split_mv=50,150``, and the same with ``--at vdd=1.08 --at temp=85``, extracted column of
+commit 9e6540c) gives, with the split measured at RBL and RBLB just before SAE:
 
 ===============================  =============  ===============  ===============
 Point                            Split at SAE   Before (Q rise,  After (Q rise,
@@ -1269,19 +1269,21 @@ ss, 85 C, 1.08 V                 142 to 144 mV  0.980, 0.954 ns  0.478, 0.434 ns
 "Before" is the same bench on the layout of commit e6616b0. The target of 0.6 ns for a 50 mV
 split at ss_cold, 0.90 V is not met (``sense-delay-low`` in ``signoff/pending``). On the
 schematic the final amplifier alone takes 0.688 ns (Q rise) and 0.638 ns (Q fall) there
-(``python3 sizing/sense_amp.py``), so the drawn column's wire adds about half. The same script
+(``python3 sizing/sense_amp.py`` on commit 9e6540c), so the drawn column's wire adds about
+half. The same script
 weighs each gate step by the device's Vt sigma (3.9 mV um) and gives an offset sigma of
 8.09 mV, the latch nMOS 4.49 mV and each input finger 2.41 mV of each side's share.
 
-In ``signoff sim signoff/mausel.toml access --corner ss_cold`` with this amplifier (and the
-mirrored fourth row of the next entry), t_access_std reads 3.513 ns (ss, 85 C, 1.08 V) and
+In ``signoff sim signoff/mausel.toml access --corner ss_cold`` on commit 9e6540c (this
+amplifier and the mirrored fourth row of the next entry), t_access_std reads 3.513 ns (ss, 85 C, 1.08 V) and
 t_access_low 5.553 ns (ss_cold, 0.90 V), against 3.959 and 6.453 ns before, with the chain
 unchanged. ``signoff sim signoff/mausel.toml offset --corner tt`` gives an offset sigma of
 7.931 mV on signoff's seed and 8.584 mV with ``--seed 2`` (means +5.15 and +5.86 mV), against
 9.738 and 11.582 mV before. The column is 889.17 um2 (``signoff run signoff/column.toml``)
 and passes DRC and LVS.
 
-The larger devices cost charge. ``signoff sim signoff/mausel.toml energy --corner tt`` reads
+The larger devices cost charge. ``signoff sim signoff/mausel.toml energy --corner tt`` on
+commit 9e6540c reads
 3.168 pJ against 3.050 pJ in the CI run of commit 9207721: the bit slices draw 1.76 pJ in the
 read against 1.56 pJ, eight amplifiers at about 25 fJ each, and the timing block 0.523 pJ
 against 0.509 pJ for the heavier SAE. The energy row was already over its limit and stays in
@@ -1303,8 +1305,8 @@ the same run gave +5.56 mV.
 
 *Fix.* The fourth row is drawn as mirror images about TAIL as well (isolation pMOS and the
 SETB and RESETB pull-ups), with the Q pull-up at its right end and the keeper's pMOS moved to
-the fifth row. The nominal offset is then +5.13 mV, near the +5.58 mV of the layout of commit
-e6616b0.
+the fifth row (commit 9e6540c). The nominal offset is then +5.13 mV, near the +5.58 mV of the
+layout of commit e6616b0.
 
 Macro decks left the output latch to a start-up race
 ----------------------------------------------------
@@ -1362,12 +1364,12 @@ the first read's levels and took 211 mV from the second read's split at ss_cold.
 ``read_split`` is the smaller of the two signed splits.
 
 The planted fault ``swapped_input_pair`` (``signoff/column.toml``) crosses the input pair's
-gates on a copy of the project and redraws it, and ``signoff run signoff/column.toml`` on the
-amplifier above reports it caught by read_wrong with 2 bits at tt, ss_cold and ff_hot: Q stays
-at VDD through the first read and falls only in the second, 4.67 to 4.92 ns after the first
-SAE. The unbroken column reads 0 wrong bits, with SAE to Q of 0.247 and 0.272 ns at tt, 0.435
-and 0.461 ns at ss_cold (1.08 V) and 0.168 and 0.187 ns at ff_hot, for splits of 407 to
-780 mV.
+gates on a copy of the project and redraws it, and ``signoff run signoff/column.toml`` on
+commit 9e6540c (the amplifier above) reports it caught by read_wrong with 2 bits at tt, ss_cold
+and ff_hot: Q stays at VDD through the first read and falls only in the second, 4.67 to 4.92 ns
+after the first SAE. The unbroken column reads 0 wrong bits, with SAE to Q of 0.247 and 0.272
+ns at tt, 0.435 and 0.461 ns at ss_cold (1.08 V) and 0.168 and 0.187 ns at ff_hot, for splits
+of 407 to 780 mV.
 
 CI stopped at the first install on the system's Python
 ------------------------------------------------------
@@ -1421,3 +1423,26 @@ machine during these runs, so the seconds carry about 10 %. An access is therefo
 two cores before any other bench. The accounting points at the rejected time points (about
 28 an access, 4.5 iterations each) and at the devices outside the array (the flip-flops are
 16 % of the devices), not at the solver.
+
+CI run of commit 9b095c2
+------------------------
+
+The whole ``.ci/run`` on a clean clone of commit 9b095c2 (the faster sense amplifier, the read
+check, the virtual environment), run with ``env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=``
+so that the system's Python 3.13 came first and HOME was empty, ran from 09:57 to 11:35 on
+2026-12-26, 98 minutes on 8 cores, and ended in SIGNOFF OPEN, with ``signoff/column.toml`` in
+SIGNOFF PASS and both of its faults caught. Every row met in the CI run of commit 9207721 was
+met again. t_access_std read 3.513 ns and t_access_low 5.553 ns, sa_offset_sigma 7.931 mV and
+model_agreement 1.51 to 5.22 %. The energy rose from 3.050 to 3.168 pJ with the larger
+amplifier, and the leakage stretch row from 3,993 to 4,073 nA after the same change (not
+traced further). wl_crit and wl_crit_off moved from
+0.480 and 0.606 ns to 0.492 and 0.622 ns (goal 0.791) with no change to the write path,
+because the redrawn amplifier changed the extracted netlist and so signoff's mismatch draws.
+
+Run time, from the first and last file of each run folder, summed by bench: ``pattern`` 476
+minutes over 70 quarters, ``wlcrit`` 153 minutes over 150 samples (61 s a sample),
+``halfsel`` 34, ``access`` 18, ``nbl`` 17, ``model`` 17, ``unaccessed`` 14, ``function`` 9,
+``offset`` 7, ``energy``, ``leakage``, ``flow`` and ``logic`` under a minute each: 748 minutes,
+against 701 in the run of commit 9207721. The locked pattern quarters ended at 10:51, and the
+ten writing quarters under mismatch started last, from 11:17 to 11:20, so the last two ran
+alone from 11:28 to 11:34. The item stays in ``signoff/pending`` as ``simulation-cost``.

@@ -15,7 +15,7 @@ passes DRC and LVS. Every bench of the macro runs that column as its extracted n
 the rest as schematic. So built, the macro writes and reads the checkerboard and its inverse
 at every corner at 0.85, 0.90 and 1.08 V, and writes both over the whole array under
 mismatch at sf_cold, 0.90 and 1.32 V. A real-number SystemVerilog model of the macro, whose
-parameters come from block simulations at each corner, reads within 3.42 % of the transistors
+parameters come from block simulations at each corner, reads within 5.22 % of the transistors
 at 0.90 V, and the control logic passes its self-checking bench around that model, a reset
 test in Icarus and the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
@@ -62,17 +62,18 @@ and 1.08 V and a 6 ns cycle at 1.2 V; a shorter cycle has not been simulated.
 ## Results
 
 The figures below are from the CI run (`.ci/run`, which calls `make test`) on a clean
-clone of commit 9207721 with an empty HOME, on 2026-12-26 from 02:06 to 03:37 UTC, with
-signoff's fixed mismatch seeds. The circuits and layout are those of commit 3aa777e, whose CI
-run gave the same figures to the last digit printed. In every bench the column (16 bitcells, precharge and
-keeper, mux leg, write driver and sense amplifier) runs as the netlist that Magic extracts
-from the drawn layout (see Layout); the second pair of each bit slice, the decoder, the
-timing block and the control logic are schematic, with estimated wire loads. signoff labels
-every row "on the schematic" because those cells have no layout yet, so the table says
-"extracted column". The run's verdict was SIGNOFF OPEN: every row not met (the energy, the
-goal wl_crit_ratio and the leakage stretch row) stands in `signoff/pending`, and each of the
-four planted faults was caught. The model, logic and flow rows come from the model in Icarus,
-the RTL and the routed control logic, as the table says. The worst point is the corner and supply where the figure sits.
+clone of commit 9b095c2 with an empty HOME and the system's own `python3` first on the PATH,
+on 2026-12-26 from 09:57 to 11:35 UTC, with signoff's fixed mismatch seeds. In every bench
+the column (16 bitcells, precharge and keeper, mux leg, write driver and sense amplifier) runs
+as the netlist that Magic extracts from the drawn layout (see Layout); the second pair of each
+bit slice, the decoder, the timing block and the control logic are schematic, with estimated
+wire loads. signoff labels every row "on the schematic" because those cells have no layout
+yet, so the table says "extracted column". The run's verdict was SIGNOFF OPEN: every row not
+met (the energy, the goal wl_crit_ratio and the leakage stretch row) stands in
+`signoff/pending`, and each of the three planted faults of `signoff/mausel.toml` was caught;
+`signoff run signoff/column.toml` passed with both of its faults caught. The model, logic and
+flow rows come from the model in Icarus, the RTL and the routed control logic, as the table
+says. The worst point is the corner and supply where the figure sits.
 
 | Row | Limit | Figure (extracted column) | Worst point | State |
 |---|---|---|---|---|
@@ -82,22 +83,22 @@ the RTL and the routed control logic, as the table says. The worst point is the 
 | pattern_085: checkerboard and inverse, 0.85 V (stretch) | 0 bits | 0 bits in 20 quarters | every corner | met |
 | pattern_write_low_mismatch (project row): both patterns written, every cell checked, 3 samples | 0 cells | 0 cells in 6 runs | sf_cold, 0.90 V | met |
 | pattern_write_std_mismatch (project row): the same, 2 samples | 0 cells | 0 cells in 4 runs | sf_cold, 1.32 V | met |
-| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.480 ns | ss_cold | met |
-| wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 0.606 ns | ss_cold | met |
-| wl_crit_ratio (goal) | at most 0.5 | 0.792 | ss_cold | open |
+| wl_crit: assisted WL_crit, mean + 3 sigma, 0.90 V | at most 1.0 ns | 0.492 ns | ss_cold | met |
+| wl_crit_off: unassisted, mean + 3 sigma (stretch) | at most 5 ns | 0.622 ns | ss_cold | met |
+| wl_crit_ratio (goal) | at most 0.5 | 0.791 | ss_cold | open |
 | nbl_depth_std: kick depth, standard range | 8 to 14 % of VDD | 9.021 to 12.924 % | ff_hot, ss_cold 1.32 V | met |
 | nbl_depth_low: kick depth, low range | 12 to 20 % of VDD | 13.052 to 18.771 % | ff_hot, ss_cold 1.08 V | met |
 | nbl_written_std (project row): written at 1.32 V, 60 samples | at least 1 | 1 in every sample | ff_hot, sf_cold | met |
 | unaccessed_flips_std, _low, _std_fs, _low_fs | 0 cells | 0 cells in 160 runs | ff_hot, fs_hot | met |
 | snm_halfsel: half-selected read SNM, mean - 3 sigma | at least 60 mV | 95.3 mV | fs_hot | met |
 | halfsel_flips | 0 cells | 0 cells in 150 runs | | met |
-| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.959 ns | ss_cold, 85 C | met |
-| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 6.453 ns | ss_cold, 0 C | met |
-| sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 9.738 mV | tt | met |
-| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 3.050 pJ | tt | open |
-| leakage: standby current (stretch) | at most 400 nA | 3,993 nA | ff_hot, 1.32 V | open |
-| model_agreement: model read access against the transistor macro, 0.90 V | at most 15 % | 3.42 % (model against the macro with the extracted column) | ss_cold | met |
-| logic_bench: self-checking bench of the control logic around the model | 0 checks | 0 of 2,298 checks failed (RTL and model) | | met |
+| t_access_std: CLK to Q, 1.08 V | at most 4 ns | 3.513 ns | ss_cold, 85 C | met |
+| t_access_low: CLK to Q, 0.90 V | at most 7 ns | 5.553 ns | ss_cold, 0 C | met |
+| sa_offset_sigma: sense-amplifier offset, typical | at most 12 mV | 7.931 mV | tt | met |
+| energy: mean of a write and a read, 1.2 V | at most 2 pJ | 3.168 pJ | tt | open |
+| leakage: standby current (stretch) | at most 400 nA | 4,073 nA | ff_hot, 1.32 V | open |
+| model_agreement: model read access against the transistor macro, 0.90 V | at most 15 % | 5.22 % (model against the macro with the extracted column) | ss_cold | met |
+| logic_bench: self-checking bench of the control logic around the model | 0 checks | 0 checks failed (RTL and model) | | met |
 | logic_reset: outputs unknown after reset, Icarus | 0 bits | 0 bits (RTL) | | met |
 | flow_violations: routing DRC of the control logic | 0 | 0 (routed block) | | met |
 | flow_setup_slack: 5 % derate | at least 0 ns | 0.391 ns (routed block) | slow | met |
@@ -113,16 +114,24 @@ chosen by a sweep of the cell against both WL_crit figures and the written flag 
 (`doc/design_notes.rst`, "Unassisted write too fast for the assist to halve WL_crit", and
 `doc/cell_sweep.png`). On the sweep's two seeds it halved WL_crit at sf_cold (ratios 0.392
 and 0.437), but on signoff's seed in the run above no sample writes slowly without the assist,
-and the goal reads 0.792 ("The goal wl_crit_ratio on the macro's draw"). The kick falls 0.25
+and the goal reads 0.791 ("The goal wl_crit_ratio on the macro's draw"). The write path is
+that of the CI run of commit 9207721; wl_crit and wl_crit_off moved from 0.480 and 0.606 ns
+because the redrawn amplifier changed the extracted netlist and with it signoff's mismatch
+draws. The kick falls 0.25
 to 0.66 ns before the word line's 50 % rise, with the line at most 1.71 % of VDD above VSS as
 the plate falls, and the write word line stays open 1.04 to 1.62 ns at 0.90 V, at least
 twice the assisted WL_crit at every corner (`signoff sim signoff/mausel.toml nbl --samples
-0` on commit eb2de09, in the design notes; the write path has not changed since). t_access_std
-is 41 ps under its limit. sa_offset_sigma is 9.738 mV on signoff's seed and 11.582 mV with
-`--seed 2` (`signoff sim`, same design), so the drawn amplifier's spread is about 10 to
-11.5 mV against 12 mV; the latch nMOS are now 4/0.2 um and the amplifier is drawn as two
-mirrored halves ("Latch nMOS share of the offset, and the mirrored amplifier"). The energy
-is 3.050 pJ: control 0.601, timing 0.509, decoder 0.191 and bit slices 1.748 pJ.
+0` on commit eb2de09, in the design notes; the write path has not changed since).
+
+The sense amplifier was made faster for the low range ("Sense amplifier slow at 0.90 V" in
+the design notes). t_access_std is 0.487 ns and t_access_low 1.447 ns under their limits,
+against 41 ps and 0.547 ns in the CI run of commit 9207721, with the chain unchanged.
+sa_offset_sigma is 7.931 mV on signoff's seed and 8.584 mV with `--seed 2` (`signoff sim` on
+commit 9e6540c, whose amplifier this run has). On the drawn column at ss_cold, 0.90 V the
+amplifier turns Q over 1.067 ns (rise) and 0.957 ns (fall) after SAE for a 46 to 48 mV split,
+where the design aims at 0.6 ns (`sense-delay-low` in `signoff/pending`). The energy is
+3.168 pJ: control 0.603, timing 0.523, decoder 0.191 and bit slices 1.850 pJ, the larger
+amplifier adding about 0.1 pJ to the slices' share.
 
 ## Layout
 
@@ -270,18 +279,20 @@ You also need KLayout with its Python module (for the kit's PCells and DRC deck,
 `PYTHON_EXE`), Magic and Netgen.
 
 CI runs `.ci/run`, which installs `make`, `patch` and `python3-venv` with apt where they are
-missing and calls `make test`. On 8 cores the run
-above took 91 minutes (02:06 to 03:37), within the 100 minutes that the project bounds it by
-but far over the 30 minutes that the specification aims at; the runs of commits 3aa777e,
-eb2de09 and de189eb took 88, 111 and 88 minutes. The 70 pattern quarters take most of the
-time: each is a transistor run of the whole macro, about 3,000 PSP devices with the extracted
-column's wire capacitors in each of the eight bit slices, for 33 cycles, and together they
-took 459 minutes. `wlcrit`, with 150 mismatch samples of a bisection, took 134 minutes
-together (54 s a sample), the `model` bench 17 minutes over its five corners (200 to 210 CPU-s
-each), `flow` under a minute, and all other benches 90. The planted faults took 53 s after the
-last row. The ten writing quarters under mismatch start after every locked row, and the last two
-started at 03:27 and 03:28, so they ran on their own for the last 4 minutes before the faults. The design notes record the cost of each bench
-("CI run of commit 9207721").
+missing and calls `make test`. On 8 cores the run above took 98 minutes (09:57 to 11:35),
+within the 100 minutes that the project bounds it by but far over the 30 minutes that the
+specification aims at; the runs of commits 9207721, 3aa777e, eb2de09 and de189eb took 91, 88,
+111 and 88 minutes. The 70 pattern quarters take most of the time: each is a transistor run
+of the whole macro, about 3,100 PSP devices with the extracted column's wire capacitors in
+each of the eight bit slices, for 33 cycles, and together they took 476 minutes. An access at
+ss_cold, 0.90 V costs about 12.6 CPU-s ("Cost of one access at ss_cold, 0.90 V" in the design
+notes). `wlcrit`, with 150 mismatch samples of a bisection, took 153 minutes together (61 s a
+sample), the `model` bench 17 minutes over its five corners, `flow` under a minute, and all
+other benches 101. The planted faults took 61 s after the last row. The ten writing quarters
+under mismatch start after every locked row (11:17 to 11:20), so the last two ran on their own
+from 11:28 to 11:34. On a 2-core machine the same runs would take over six hours
+(`simulation-cost` in `signoff/pending`). The design notes record the cost of each bench
+("CI run of commit 9b095c2").
 
 ## Layout of the repository
 

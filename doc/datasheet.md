@@ -42,7 +42,7 @@ cycle at 1.2 V. A shorter cycle has not been simulated.
 
 The diagram below shows the order of events in a read and in a write at 0.90 V. Its times
 are design targets from the CLK edge at the worst corner, not measurements. The measured
-CLK to Q time at the worst corner is later than the 4.5 ns drawn (6.453 ns at ss_cold, 0.90 V,
+CLK to Q time at the worst corner is later than the 4.5 ns drawn (5.553 ns at ss_cold, 0.90 V,
 in the table of results), and it is the table that you must design to. Dashed edges have no
 target time and show only their order.
 
@@ -85,9 +85,8 @@ simulated.
 
 ## Results
 
-Every figure below is from the CI run of commit 9207721 (`signoff run signoff/mausel.toml`,
-with signoff's fixed mismatch seeds). The circuits and layout are those of commit 3aa777e,
-whose own CI run gave the same figures. In every bench the drawn column (16 bitcells,
+Every figure below is from the CI run of commit 9b095c2 (`signoff run signoff/mausel.toml`,
+with signoff's fixed mismatch seeds). In every bench the drawn column (16 bitcells,
 precharge and keeper, mux leg, write driver and sense amplifier) runs as the netlist that
 Magic extracts from its layout. The second pair of each bit slice, the decoder, the timing
 block and the control logic run from their schematics with estimated wire loads. signoff
@@ -108,21 +107,21 @@ Each row sets its own supply, and the access rows run every corner at 0 and 85 C
 | pattern_low | Checkerboard and inverse, all 32 words | 0 bits | 0 bits in 20 quarters | every corner, 0.90 V, low | macro | met |
 | pattern_std | The same at 1.08 V | 0 bits | 0 bits in 20 quarters | every corner, 1.08 V, standard | macro | met |
 | pattern_085 (stretch) | The same at 0.85 V | 0 bits | 0 bits in 20 quarters | every corner, 0.85 V, low | macro | met |
-| wl_crit | Assisted WL_crit, mean + 3 sigma of 30 samples | at most 1.0 ns | 0.480 ns | ss_cold, 0.90 V, low | bit slice | met |
-| wl_crit_off (stretch) | Unassisted WL_crit, mean + 3 sigma of 30 samples | at most 5 ns | 0.606 ns | ss_cold, 0.90 V, low | bit slice | met |
+| wl_crit | Assisted WL_crit, mean + 3 sigma of 30 samples | at most 1.0 ns | 0.492 ns | ss_cold, 0.90 V, low | bit slice | met |
+| wl_crit_off (stretch) | Unassisted WL_crit, mean + 3 sigma of 30 samples | at most 5 ns | 0.622 ns | ss_cold, 0.90 V, low | bit slice | met |
 | nbl_depth_std | Depth of the kick below VSS | 8 to 14 % of VDD | 9.021 to 12.924 % | ff_hot, 1.32 V (least) and ss_cold, 1.32 V (greatest), standard | bit slice | met |
 | nbl_depth_low | Depth of the kick below VSS | 12 to 20 % of VDD | 13.052 to 18.771 % | ff_hot, 1.08 V (least) and ss_cold, 1.08 V (greatest), low | bit slice | met |
 | unaccessed_flips_std | Unaccessed cells of the written column that flip, 20 samples | 0 cells | 0 cells in 40 runs | ff_hot, 1.08 and 1.32 V, standard | bit slice | met |
 | unaccessed_flips_low | The same in the low range | 0 cells | 0 cells in 40 runs | ff_hot, 0.90 and 1.08 V, low | bit slice | met |
 | snm_halfsel | Half-selected read SNM in an assisted write, mean - 3 sigma of 30 samples | at least 60 mV | 95.3 mV | fs_hot, 0.90 V, low | bit slice, schematic half cells | met |
 | halfsel_flips | Half-selected cells that flip in the transient, 30 samples | 0 cells | 0 cells in 150 runs | every corner, 0.90 V, low | bit slice, schematic second pair | met |
-| t_access_std | CLK to Q | at most 4 ns | 3.959 ns | ss_cold, 1.08 V, 85 C, standard | macro | met |
-| t_access_low | CLK to Q | at most 7 ns | 6.453 ns | ss_cold, 0.90 V, 0 C, low | macro | met |
-| sa_offset_sigma | Sense-amplifier offset sigma, untrimmed, 30 samples | at most 12 mV | 9.738 mV | tt, 1.2 V, standard | column alone | met |
-| energy | Mean of one read and one write | at most 2 pJ | 3.050 pJ | tt, 1.2 V, 27 C, standard | macro | unmet |
-| leakage (stretch) | Standby current, clock stopped | at most 400 nA | 3,993 nA | ff_hot, 1.32 V, 85 C, standard | macro | unmet |
-| model_agreement | Model against transistor read access time | at most 15 % | 3.42 % | ss_cold, 0.90 V, low | model against the macro | met |
-| logic_bench | Self-checking bench of the control logic around the model | 0 checks | 0 of 2,298 checks | 0.90 V and 1.20 V parameters | RTL and model | met |
+| t_access_std | CLK to Q | at most 4 ns | 3.513 ns | ss_cold, 1.08 V, 85 C, standard | macro | met |
+| t_access_low | CLK to Q | at most 7 ns | 5.553 ns | ss_cold, 0.90 V, 0 C, low | macro | met |
+| sa_offset_sigma | Sense-amplifier offset sigma, untrimmed, 30 samples | at most 12 mV | 7.931 mV | tt, 1.2 V, standard | column alone | met |
+| energy | Mean of one read and one write | at most 2 pJ | 3.168 pJ | tt, 1.2 V, 27 C, standard | macro | unmet |
+| leakage (stretch) | Standby current, clock stopped | at most 400 nA | 4,073 nA | ff_hot, 1.32 V, 85 C, standard | macro | unmet |
+| model_agreement | Model against transistor read access time | at most 15 % | 5.22 % | ss_cold, 0.90 V, low | model against the macro | met |
+| logic_bench | Self-checking bench of the control logic around the model | 0 checks | 0 checks | 0.90 V and 1.20 V parameters | RTL and model | met |
 | logic_reset | Outputs unknown after reset in Icarus | 0 bits | 0 of 16 bits | | RTL | met |
 | flow_violations | Routing DRC violations of the control logic | 0 | 0 | | routed control logic | met |
 | flow_setup_slack | Worst setup slack, 5 % derate | at least 0 ns | 0.391 ns | slow Liberty corner | routed control logic | met |
@@ -132,7 +131,7 @@ Each row sets its own supply, and the access rows run every corner at 0 and 85 C
 | nbl_written_std (project row) | The cell is written with the standard kick, 30 samples | at least 1 | 1 in all 60 runs | ff_hot and sf_cold, 1.32 V, standard | bit slice | met |
 | unaccessed_flips_std_fs (project row) | Unaccessed cells that flip, weakest hold, 20 samples | 0 cells | 0 cells in 40 runs | fs_hot, 1.08 and 1.32 V, standard | bit slice | met |
 | unaccessed_flips_low_fs (project row) | The same in the low range | 0 cells | 0 cells in 40 runs | fs_hot, 0.90 and 1.08 V, low | bit slice | met |
-| wl_crit_ratio (goal) | wl_crit / wl_crit_off | at most 0.5 | 0.792 | ss_cold, 0.90 V, low | bit slice | unmet |
+| wl_crit_ratio (goal) | wl_crit / wl_crit_off | at most 0.5 | 0.791 | ss_cold, 0.90 V, low | bit slice | unmet |
 
 A pattern point runs as four quarters of 32 accesses: the checkerboard written over its
 inverse, read back, then the same for the inverse. A reading quarter counts every wrong Q
@@ -140,35 +139,34 @@ bit, every read whose bit-line split at SAE is under 100 mV or of the wrong sign
 cell that lost its value. Each WL_crit is the shortest pulse that flipped the cell in a
 bisection to 20 ps with the assist and 40 ps without it, so it reads high by up to one step.
 The access rows drive the pins from kit buffers with 100 ps edges and load each Q with 10 fF,
-and t_access_std is 41 ps under its limit. The energy divides into control 0.601, timing
-0.509, decoder 0.191 and bit slices 1.748 pJ.
+and t_access_std is 0.487 ns under its limit. The energy divides into control 0.603, timing
+0.523, decoder 0.191 and bit slices 1.850 pJ.
 
 Three rows are measured and not met:
 
-- energy is unmet at 3.050 pJ against 2 pJ. The best figure reached is 2.204 pJ, on the
+- energy is unmet at 3.168 pJ against 2 pJ. The best figure reached is 2.204 pJ, on the
   schematic column after three recorded attempts (design notes, "Energy over the limit").
-- The goal wl_crit_ratio is unmet at 0.792 against 0.5, its best figure on signoff's seed.
+- The goal wl_crit_ratio is unmet at 0.791 against 0.5, its best figure on signoff's seed.
   The unassisted figure rests on the slowest one or two of 30 samples. A sweep of the cell
   on two other seeds gave 0.392 and 0.437 at sf_cold (design notes, "Unassisted write too
   fast for the assist to halve WL_crit"). The assisted WL_crit meets its own row
   at every corner.
-- The leakage stretch row is unmet at 3,993 nA against 400 nA. Every device is a thin-oxide
+- The leakage stretch row is unmet at 4,073 nA against 400 nA. Every device is a thin-oxide
   sg13_lv device and the macro has no source biasing or power gating. A stretch row gates
   nothing.
 
 The model row compares the behavioural model (see below) with the transistor macro on the
 same reads. The logic rows come from the control logic's RTL in Icarus, and the flow rows from
-the control logic routed by the kit's OpenROAD flow at a 6 ns clock period. The offset bench at the crossing
-corner ss_cold, 0.90 V gives no settled figure, because the drawn amplifier resolves a split
-of a few millivolts more slowly than the bench waits there. Reads in the macro split by 100 mV
-or more, and the pattern rows judge them.
+the control logic routed by the kit's OpenROAD flow at a 6 ns clock period. The offset bench
+settles at every crossing corner (`make crossings`, `doc/crossings.rst`), at +2.36 to +5.22 mV
+with no mismatch.
 
 ## Plots
 
 The plots below come from the same run. Make them again after a sign-off run with
 
 ```
-make plots RUN="CI run of commit 9207721"
+make plots RUN="CI run of commit 9b095c2"
 ```
 
 which reads the run's `values.csv` and the `halfsel` run folders beside it.
@@ -178,8 +176,8 @@ ss_cold corner sets both rows.
 
 ![Read access time](access_time.png)
 
-The assisted WL_crit lies under 0.5 ns at every corner. The unassisted figure is only 0.10 to
-0.16 ns longer, which is why the goal ratio is not met.
+The assisted WL_crit lies under 0.5 ns at every corner. The unassisted figure is only 0.11 to
+0.18 ns longer, which is why the goal ratio is not met.
 
 ![WL_crit](wl_crit.png)
 
@@ -219,17 +217,17 @@ A write lands if the cell's node falls to VDD/2 within the word-line pulse, with
 current raised by the negative bit-line depth of the range that LOWV selects.
 
 The model bench measured these parameters and access times at 0.90 V with LOWV = 1, in the
-CI run of commit 9207721 (blocks and macro with the extracted column; the offset sigma from 8
+CI run of commit 9b095c2 (blocks and macro with the extracted column; the offset sigma from 8
 mismatch samples at 1.2 V). The transistor and model times are the slower of a read of each
 polarity.
 
 | Corner | I_read (uA) | C_BL (fF) | Offset sigma (mV) | CLK to WL (ns) | CLK to SAE (ns) | SAE to Q (ns) | Transistors (ns) | Model (ns) | Error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 10.71 | 32.2 | 11.6 | 2.100 | 3.214 | 1.473 | 4.668 | 4.688 | 0.83 % |
-| ss_cold | 7.96 | 31.8 | 11.2 | 3.023 | 4.396 | 2.245 | 6.453 | 6.641 | 3.42 % |
-| ff_hot | 12.40 | 32.3 | 12.7 | 1.554 | 2.541 | 0.972 | 3.516 | 3.512 | 0.11 % |
-| sf_cold | 9.52 | 32.1 | 10.7 | 2.137 | 3.129 | 1.553 | 4.666 | 4.683 | 0.66 % |
-| fs_hot | 10.93 | 32.3 | 15.1 | 2.077 | 3.380 | 1.399 | 4.727 | 4.778 | 1.88 % |
+| tt | 10.72 | 34.9 | 6.4 | 2.099 | 3.271 | 0.858 | 4.077 | 4.128 | 2.31 % |
+| ss_cold | 7.97 | 34.3 | 6.2 | 3.023 | 4.471 | 1.299 | 5.553 | 5.770 | 5.22 % |
+| ff_hot | 12.41 | 35.2 | 6.9 | 1.554 | 2.586 | 0.558 | 3.124 | 3.144 | 1.61 % |
+| sf_cold | 9.53 | 34.8 | 6.2 | 2.137 | 3.178 | 0.884 | 4.047 | 4.062 | 1.51 % |
+| fs_hot | 10.94 | 35.1 | 6.8 | 2.077 | 3.450 | 0.794 | 4.169 | 4.244 | 3.31 % |
 
 `make model-long` runs a March C- over all 32 words and 10,000 seeded random accesses through
 the model in each range and writes `doc/model_runs.rst`. With the two typical parameter files
@@ -242,27 +240,26 @@ One column is drawn with gdstk and passes DRC (the kit's KLayout deck) and LVS. 
 amplifier is placed at the bottom, the write driver with its MIM capacitors above it and the
 pair of 16 bitcells on top. The decoder, the timing block, the control logic and the second
 pair of each bit slice have no layout yet, so the macro's area is not known. The areas below
-come from `signoff run signoff/column.toml` and the wiring (the sum of the extracted wire
-capacitors, each net's coupling counted once) from `signoff extract`, both on the layout of
-commit 3aa777e, which commit 9207721 leaves unchanged.
+and the wiring (the sum of the extracted wire capacitors of each cell) come from
+`signoff run signoff/column.toml` in the CI run of commit 9b095c2.
 
 | Cell | Size | Area | Extracted wire |
 |---|---|---|---|
 | bitcell (pitch) | 2.89 x 1.88 um | 5.43 um2 (10.59 um2 as the single drawn cell with its tie row and rails) | |
 | colpair | 2.89 x 38.77 um | 123.3 um2 | 58.4 fF |
 | write_driver | 11.34 x 19.41 um | 220.1 um2 | 78.7 fF |
-| sense_amp | 11.36 x 18.74 um | 212.9 um2 | 75.1 fF |
-| column | 11.36 x 76.92 um | 884.96 um2 | 223.7 fF |
+| sense_amp | 11.34 x 19.24 um | 218.2 um2 | 75.3 fF |
+| column | 11.34 x 77.42 um | 889.17 um2 | 224.0 fF |
 
 The bitcell's devices are 0.15/0.13 um (pull-up), 0.15/0.3 um (pull-down) and 0.15/0.6 um
 (access). Each bit line carries 11.5 fF (BL) and 11.2 fF (BLB) of extracted wire. In the CI run
-of commit 9207721, `signoff run signoff/column.toml` also judged the extracted column alone on
-three rows of its own.
+of commit 9b095c2, `signoff run signoff/column.toml` also judged the extracted column alone on
+three rows of its own, and caught both of its planted faults.
 
 | Row | Checks | Limit | Figure | Worst point | State |
 |---|---|---|---|---|---|
-| area | Bounding box of the column | at most 900 um2 | 884.96 um2 | | met |
-| read_split | Bit-line split at SAE after a 1.5 ns word-line pulse, one cell against fifteen leaking the other way | at least 100 mV | 350.8 mV | ss_cold, 1.08 V | met |
-| read_wrong | Q of the same read | 0 bits | 0 bits | tt, ss_cold and ff_hot | met |
+| area | Bounding box of the column | at most 900 um2 | 889.17 um2 | | met |
+| read_split | Bit-line split at SAE after a 1.5 ns word-line pulse, the smaller of a 0 read against fifteen cells leaking the other way and a 1 read | at least 100 mV | 407.2 mV | ss_cold, 1.08 V | met |
+| read_wrong | Both reads, Q preset to the complement, each turning Q over within 2.5 ns of SAE | 0 bits | 0 bits | tt, ss_cold and ff_hot | met |
 
 ![Column layout](column.png)
